@@ -1,7 +1,8 @@
 # Kolpa
 
 CONFIG := signoff/kolpa.toml
-TYPICAL := steady efficiency idle bounce ea_loop iref_loop startup sequencing driver
+# every bench but startup, whose 25-minute run is left to the sign-off
+TYPICAL := steady efficiency idle bounce ea_loop iref_loop sequencing driver
 
 .PHONY: all typical check test signoff plots clean
 

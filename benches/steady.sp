@@ -36,7 +36,9 @@ bpre li lx v = (1.20075 - v(lx))*max(0, min(1, (300n - time)/10p))
 .ic v(xb.xk.verr)={0.45 + 0.3*1.2/vdd}
 
 .save v(vout) v(lx) v(xb.vin)
-.tran 0.3n 4u
+* Cap the step at 0.2 ns. At 0.3 and 0.25 ns Newton runs away in one of the sixteen runs
+* (doc/notes/time-step-collapse.md).
+.tran 0.2n 4u
 
 * figures over whole periods are taken by measure.steady from the waveform
 .control

@@ -183,3 +183,66 @@ Second review
      - After the search, the final code is counted again, and unless the count is 78 to 81 the
        controller keeps ``en`` and ``ready`` low and restarts from its 20 us wait.
      - Not built yet (``controller``), to be tested with ``saw_clk`` starting mid-window.
+
+Review of the first whole circuit
+---------------------------------
+
+These cases come from the landed netlists and waveforms and from short runs made at that review.
+Rows whose repair is not built yet point at their key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - At 50 mA the five-segment edge current still moves in one hard step, because the clamped
+       segments do not carry the edge current before the first release to full drive.
+     - high
+     - Clamps that reach their current within the stagger from a reference spreading about 10 %.
+     - Not built yet (``kolpa:spec:bounce_ratio``).
+   * - 24
+     - The bounce bench measures the first period after the PWM starts, while the ring of the
+       starting edges still adds about 30 mV.
+     - medium
+     - Measure edges after at least three periods.
+     - Not built yet (``kolpa:spec:bounce_ratio``).
+   * - 25
+     - The start-up bench resolves settling to 0.5 us only and stops near 50 us at tt.
+     - medium
+     - Settling from ``measure.startup`` at 0.1 us, the start-up branch current printed after
+       settling, and a 0.2 ns step limit. The stop is a Newton run-away at a sawtooth reset event
+       (``doc/notes/time-step-collapse.md``), not a circuit fault at low supply.
+     - ``startup`` and ``measure/tests/test_startup.py``. The ff_hot run still stops
+       (``kolpa:spec:bias_startup``).
+   * - 26
+     - The steady run at ff_hot and 3.3 V stops at 1.03 us.
+     - medium
+     - A 0.2 ns step limit in ``steady``. That run also passes without KLU at a 0.3 ns limit, but
+       KLU stays, because the efficiency and idle benches share the include and pass with it.
+     - ``steady`` at every corner and in the mismatch samples.
+   * - 27
+     - The Makefile checks the verdict line of ``signoff run`` itself.
+     - low
+     - Not changed yet. The check accepts SIGNOFF PASS and SIGNOFF OPEN with their summaries.
+     - ``make check``.
+   * - 28
+     - A lower clamp helped the ratio only by making single-segment mode worse.
+     - high
+     - The ratio must fall through the five-segment figures.
+     - Not built yet (``kolpa:spec:bounce_ratio``).
+   * - 29
+     - The steady figures drift by up to 10 mV per microsecond in a mismatch sample, because the
+       precharge is not the sample's own equilibrium.
+     - high
+     - Start each run at its own equilibrium, or run until the drift is below 0.5 mV/us.
+     - Not built yet. ``steady`` prints ``vout_slope_mv_per_us`` beside each figure.
+   * - 30
+     - The five-segment figures are not set against a plain single-switch stage.
+     - high
+     - A bench of its own for such a stage.
+     - Not built yet (``kolpa:spec:bounce_ratio``).

@@ -1,7 +1,36 @@
 # Runs that stop with a time step too small
 
-About a third of the converter, sequencing and start-up runs stop with "Timestep too small", at a time that moves with every change of options, step limit or circuit. The node that ngspice names is always the first node of the deck that no source drives (`vref`, `vref_s` or `xbond.nv`), which points to a value that is not a number spreading through the whole solution, not to one slow node. The same runs pass or fail repeatably with the same netlist and options.
+Some converter, sequencing and start-up runs stop with "Timestep too small", at a time that moves with every change of options, step limit or circuit. The same netlist and options stop at the same point every time, so CI is repeatable, but a harmless change to any block can move a stop into another run.
 
-These settings were tried on the same failing steady run at ff_hot and 3.3 V: gear with reltol 1e-3 (fails earlier), trap with reltol 1e-3 (the sign-off setting now), maximum steps of 0.2, 0.3 and 0.5 ns, `itl4` of 50 and 100, `gmin` of 1e-10, `trtol` of 3, `xmu` of 0.45, KLU, 100 pF on the reference pins and estimated wire loads on the floating stack nodes of the sawtooth latch and trim DAC. None removes the failures everywhere. Gear with reltol 1e-4 and a 0.1 ns step passed the one run tried, at four times the CPU time.
+## Mechanism
 
-The runs that stop are listed as unmeasured in `signoff/pending`. The next step is to save every node of one failing run at its last good point and find the device whose model returns the bad value.
+The stop is a Newton iteration that runs away and then poisons every retry. Two facts combine:
+
+- The kit's PSP MOS model is loaded as a compiled Verilog-A (OSDI) device, and its source has no `$limit` call, so nothing limits the voltage step that Newton takes at a MOS terminal. At a step that covers a whole regenerative event (a latch flipping, a comparator firing), the first Newton update throws nodes to tens or thousands of volts. The model then returns NaN at some device (a `log` or `sqrt` of a negative argument inside the model).
+- After a rejected step, ngspice cuts the step and retries, but the OSDI devices read their terminal voltages from the last Newton iterate, not from the last accepted point. Once that iterate holds NaN or kilovolts, every retry starts from it, so the step is cut by 8 again and again until it is below the minimum.
+
+This was found with a preloaded wrapper around the model's evaluation function that logs every evaluation with a floating-point invalid operation or a terminal beyond 5 V, together with the simulation time (run by hand, not part of the project). In the sawtooth held at 1.45 V (bias and sawtooth alone, tt, 2 ns step limit), the last accepted point is 2.8879 us; the first attempt at 2.8899 us throws the latch and kick nodes to kilovolts, and every one of the 13 retries down to 2.5e-21 s sees only wild or NaN terminal voltages. The same log in the failing mismatch sample of the steady bench (tt, 2.4 V, seed 4, 0.25 ns limit, stop at 0.587 us) starts at the sawtooth's reset latch (`xnq3`, `xpq4`: `set` at -5.9 V and `qbn` at 18 V on the first iteration). In the sequencing bench at tt the first wild iterate is in the enable shifter as `vlogic` rises (`vin` at 24 V and `vss` at -21 V on the iteration). Excursions of the same kind that do not reach NaN recover, and a run at 3.0 V shows several of them in 30 us.
+
+The node that ngspice names in the message is the first node of the deck, because every node is NaN by then. The node tells nothing about the cause.
+
+## What helps
+
+The only lever found is a smaller step at the events, so that Newton starts each event close to the answer. The trapezoidal rule's own error control does not shrink the step ahead of a latch event: in the sawtooth at 3.0 V with a 2 ns limit, the comparator, `set`, the latch, the kick and the switch all change state inside one 2 ns step.
+
+| Bench | Setting | Result |
+|---|---|---|
+| sequencing | step limit 5 ns (before) | stops at 2.53 us at tt and ff_hot |
+| sequencing | reltol 1e-4 | runs at tt and ff_hot, eight times the CPU time |
+| sequencing | step limit 0.5 ns | runs at tt, ss_cold and ff_hot, 150 to 165 s each |
+| steady, ff_hot 3.3 V | step limit 0.3 ns, KLU (before) | stops at 1.03 us |
+| steady, ff_hot 3.3 V | step limit 0.25 ns, or no KLU, or reltol 5e-4 | each runs to its end |
+| steady, all 16 runs | step limit 0.25 ns, KLU | mismatch sample 4 at tt 2.4 V stops at 0.587 us |
+| startup, tt | step limit 2 ns, 0.5 ns; reltol 1e-4; gear; chgtol 1e-15 | stops at 50, 82, 48, 52 and 45 us |
+| startup, ff_hot | step limit 2 ns, 0.5 ns; reltol 1e-4; gear | stops at 36, 62, 52 and 35 us |
+| sawtooth at 1.45 V | rshunt 1e9, cshunt 1e-15, gmin 1e-9, itl4 3 to 6, no KLU | each stops within 55 us |
+
+Earlier settings tried on the steady run, with the same outcome: gear with reltol 1e-3, step limits of 0.2, 0.3 and 0.5 ns, `itl4` of 50 and 100, `gmin` 1e-10, `trtol` 3, `xmu` 0.45, 100 pF on the reference pins and wire loads on the floating stack nodes of the sawtooth latch and trim DAC.
+
+## Fix and open items
+
+The sequencing bench now limits its step to 0.5 ns and runs at every corner. The start-up bench's slow ramp keeps the sawtooth running for about 80 us, and no setting tried keeps it alive that long at tt and ff_hot. The remaining stops are listed in `signoff/pending`. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a sawtooth whose latch and reset event Newton can cross in one step; both are open.
