@@ -1,8 +1,7 @@
 # Kolpa
 
 CONFIG := signoff/kolpa.toml
-# every bench but startup, whose 25-minute run is left to the sign-off
-TYPICAL := steady efficiency idle bounce ea_loop iref_loop sequencing driver
+TYPICAL := steady efficiency idle bounce ea_loop iref_loop startup sequencing driver
 
 .PHONY: all typical check test signoff plots clean
 

@@ -52,9 +52,9 @@ vnp_s avin_s nd_s 0
 * Damp the trapezoidal rule slightly. Pure trapezoidal integration leaves an undamped
 * point-to-point ringing on the sawtooth latch while it toggles at a low supply.
 .option klu xmu=0.45
-* Cap the step at 0.2 ns. The slow-ramp sawtooth runs for about 80 us, and with longer
+* Cap the step at 0.15 ns. The slow-ramp sawtooth runs for about 80 us, and with longer
 * steps Newton runs away at one of its reset events (doc/notes/time-step-collapse.md).
-.tran 1n 106.5u 98u 0.2n
+.tran 1n 106.5u 98u 0.15n
 
 * settling, ramp and start-up branch are taken by measure.startup from the last 8.5 us
 * The start-up branch current is the drop across its 5 kohm resistor.

@@ -215,10 +215,9 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - The start-up bench resolves settling to 0.5 us only and stops near 50 us at tt.
      - medium
      - Settling from ``measure.startup`` at 0.1 us, the start-up branch current printed after
-       settling, and a 0.2 ns step limit. The stop is a Newton run-away at a sawtooth reset event
-       (``doc/notes/time-step-collapse.md``), not a circuit fault at low supply.
-     - ``startup`` and ``measure/tests/test_startup.py``. The ff_hot run still stops
-       (``kolpa:spec:bias_startup``).
+       settling, and a 0.15 ns step limit. The stop is a Newton run-away at a sawtooth reset event
+       (``doc/notes/time-step-collapse.md``), and it also happens at full supply.
+     - ``startup`` at every corner and ``measure/tests/test_startup.py``.
    * - 26
      - The steady run at ff_hot and 3.3 V stops at 1.03 us.
      - medium

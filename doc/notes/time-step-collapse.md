@@ -21,16 +21,23 @@ The only lever found is a smaller step at the events, so that Newton starts each
 |---|---|---|
 | sequencing | step limit 5 ns (before) | stops at 2.53 us at tt and ff_hot |
 | sequencing | reltol 1e-4 | runs at tt and ff_hot, eight times the CPU time |
-| sequencing | step limit 0.5 ns | runs at tt, ss_cold and ff_hot, 150 to 165 s each |
+| sequencing | step limit 0.5 ns | runs at tt, ss_cold and ff_hot |
 | steady, ff_hot 3.3 V | step limit 0.3 ns, KLU (before) | stops at 1.03 us |
 | steady, ff_hot 3.3 V | step limit 0.25 ns, or no KLU, or reltol 5e-4 | each runs to its end |
 | steady, all 16 runs | step limit 0.25 ns, KLU | mismatch sample 4 at tt 2.4 V stops at 0.587 us |
-| startup, tt | step limit 2 ns, 0.5 ns; reltol 1e-4; gear; chgtol 1e-15 | stops at 50, 82, 48, 52 and 45 us |
-| startup, ff_hot | step limit 2 ns, 0.5 ns; reltol 1e-4; gear | stops at 36, 62, 52 and 35 us |
-| sawtooth at 1.45 V | rshunt 1e9, cshunt 1e-15, gmin 1e-9, itl4 3 to 6, no KLU | each stops within 55 us |
+| steady, all 16 runs | step limit 0.2 ns, KLU | every run reaches its end |
+| startup, tt | step limit 2 ns, 0.5 ns, 0.3 ns; reltol 1e-4; gear; chgtol 1e-15 | stops at 50, 82, 99, 48, 52 and 45 us |
+| startup, ff_hot | step limit 2 ns, 0.5 ns, 0.3 ns, 0.2 ns; reltol 1e-4; gear | stops at 36, 62, 88, 95, 52 and 35 us |
+| startup, tt and ss_cold | step limit 0.2 ns | runs to its end |
+| startup, every corner | step limit 0.15 ns | runs to its end, 24 to 26 CPU minutes |
+| sawtooth at 1.45 V | rshunt 1e9, cshunt 1e-15, gmin 1e-9, chgtol 1e-15 to 1e-17, itl4 3 to 6, no KLU | each stops within 55 us |
+| sawtooth at 1.45 V | 40 or 100 fF on the latch outputs | stops at 12 us |
+| sawtooth at 1.45 V | latch of two inverters with pull-down set and reset, no series stacks | stops at 30 us instead of 3 us, now at plain inverter outputs (`saw_clk`, `kick`, `set`) |
+
+The latch experiments show that the run-away is not tied to one node or one gate form, so the circuit was left as it was and the step limits carry the fix.
 
 Earlier settings tried on the steady run, with the same outcome: gear with reltol 1e-3, step limits of 0.2, 0.3 and 0.5 ns, `itl4` of 50 and 100, `gmin` 1e-10, `trtol` 3, `xmu` 0.45, 100 pF on the reference pins and wire loads on the floating stack nodes of the sawtooth latch and trim DAC.
 
 ## Fix and open items
 
-The sequencing bench now limits its step to 0.5 ns and runs at every corner. The start-up bench's slow ramp keeps the sawtooth running for about 80 us, and no setting tried keeps it alive that long at tt and ff_hot. The remaining stops are listed in `signoff/pending`. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a sawtooth whose latch and reset event Newton can cross in one step; both are open.
+The steady bench limits its step to 0.2 ns, the sequencing bench to 0.5 ns and the start-up bench to 0.15 ns, and every run of the sign-off reaches its end. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
