@@ -62,7 +62,7 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 `make check` needs these tools on the PATH: `signoff` (the sign-off command, which runs every bench at every corner and judges each row), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-One whole CI run takes about CITIME minutes of wall time on this machine (8 cores). One steady run takes about 8 CPU minutes under the sign-off's parallel load, above the 5 minutes planned, because a 0.2 ns step limit is needed to keep Newton from running away (`doc/notes/time-step-collapse.md`). The start-up run takes about 25 CPU minutes, with a 0.15 ns limit, for the same reason.
+One whole CI run takes about 45 minutes of wall time on this machine (8 cores). One steady run takes about 8 CPU minutes under the sign-off's parallel load, above the 5 minutes planned, because a 0.2 ns step limit is needed to keep Newton from running away (`doc/notes/time-step-collapse.md`). The start-up run takes about 25 CPU minutes, with a 0.15 ns limit, for the same reason.
 
 ## Documents
 
