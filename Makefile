@@ -8,9 +8,10 @@ TYPICAL := steady efficiency idle bounce ea_loop iref_loop startup sequencing dr
 all: typical
 
 # typical-corner benches, one table of figures
+# Print the table even when a row misses, then keep signoff's exit status.
 typical:
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical
-	cat build/typical/spec/table.md
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical; \
+	status=$$?; cat build/typical/spec/table.md || exit 1; exit $$status
 
 check: test signoff
 

@@ -56,6 +56,8 @@ Run the typical-corner benches and print their figures (about 25 minutes, set by
 
     make
 
+`make` prints the table and then exits with the status of `signoff sim`, which is 1 while a row misses its limit. At present the bounce rows miss theirs, so `make` ends with an error after printing every figure (run of 2026-12-23 in a fresh clone).
+
 Run the tests, the measurement unit tests and the whole sign-off:
 
     make check
