@@ -26,6 +26,8 @@ def clock_settle(edges, ramp_end=RAMP_END, final=FINAL):
         raise waveform.WaveformError(f"{len(last)} clock edges in the final window")
     period = (last[-1] - last[0]) / (len(last) - 1)
     after = edges[edges >= ramp_end]
+    if len(after) < 2:
+        raise waveform.WaveformError(f"{len(after)} clock edges after the ramp")
     unsettled = ramp_end
     if after[0] - ramp_end > 1.5 * period:
         unsettled = after[0]

@@ -60,3 +60,8 @@ def test_rounding_is_up():
     assert startup.round_up(0.21e-6) == pytest.approx(0.3e-6)
     assert startup.round_up(0.3e-6) == pytest.approx(0.3e-6)
     assert startup.round_up(-1e-9) == 0
+
+
+def test_clock_without_edges_after_the_ramp_fails():
+    with pytest.raises(waveform.WaveformError):
+        startup.clock_settle(np.arange(90e-6, 99.9e-6, 100e-9), final=(95e-6, 99e-6))

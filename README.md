@@ -56,7 +56,7 @@ Run the typical-corner benches and print their figures (about 25 minutes, set by
 
     make
 
-`make` prints the table and then exits with the status of `signoff sim`, which is 1 while a row misses its limit. At present the bounce rows miss theirs, so `make` ends with an error after printing every figure (run of 2026-12-23 in a fresh clone).
+`make` prints the table and then exits with the status of `signoff sim`, which is 1 while a row misses its limit. At present the bounce rows miss theirs, so `make` ends with an error. In a fresh clone on 2026-12-23, `make` ran every typical-corner bench to its end and exited with that error; the table printing after a miss was added afterwards and was checked only with a stand-in for `signoff`.
 
 Run the tests, the measurement unit tests and the whole sign-off:
 
