@@ -1,7 +1,7 @@
 # Kolpa
 
 CONFIG := signoff/kolpa.toml
-TYPICAL := steady efficiency idle bounce ea_loop iref_loop startup sequencing driver
+TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop startup sequencing driver
 
 .PHONY: all typical check test signoff plots clean
 
@@ -19,12 +19,11 @@ test:
 	python3 -m pytest -q measure
 
 signoff:
-	@mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	signoff run $(CONFIG)
 
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
+	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@
 .include cells/kolpa.sp
 .include benches/board.sp
 
-* The default sparse solver fails the operating point of the driver and the stage together,
-* so these benches use KLU.
+* The operating point at zero supply also converges with the default sparse solver, but the steady
+* run at tt and 3.3 V then took more than 15 CPU minutes against about 8, so these benches keep KLU.
 .option klu
 
 * Logic inputs enter as 0 or 1 on code0..code4, en_in and stagger_in and are driven onto the pins

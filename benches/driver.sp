@@ -7,9 +7,12 @@ vstage vin 0 pwl(0 0 10n {vdd})
 vdrive vdrv 0 pwl(0 0 10n {vdd})
 vlogic vlogic 0 pwl(0 0 10n {vlogic})
 
-* shared bias for the clamp references, settled from the start
+* bias and reference for the clamps, settled from the start
 vavin avin 0 {vdd}
 xbias avin 0 nbias pbias bias
+vref vref_src 0 0.6
+rref vref_src vref 1k
+cref vref 0 1p
 
 * pwm at 10 MHz, duty 0.4, with comparator-like edges
 vpwm pwm_src 0 pulse(0 {vdd} 20n 1n 1n 39n 100n)
@@ -27,11 +30,11 @@ xst_off st_off st_off_src vlogic 0 sg13g2_buf_1
 
 * five-segment copy
 xd_s vdrv 0 vlogic pwm en st_on s_hs1 s_hs2 s_hs3 s_hs4 s_hs5 s_ls1 s_ls2 s_ls3 s_ls4 s_ls5 s_gp5 s_gn5 s_dis driver
-xs_s vin 0 s_lx s_hs1 s_hs2 s_hs3 s_hs4 s_hs5 s_ls1 s_ls2 s_ls3 s_ls4 s_ls5 s_gp5 s_gn5 nbias stage
+xs_s vin 0 s_lx s_hs1 s_hs2 s_hs3 s_hs4 s_hs5 s_ls1 s_ls2 s_ls3 s_ls4 s_ls5 s_gp5 s_gn5 nbias vref stage
 
 * single-segment copy
 xd_o vin 0 vlogic pwm en st_off o_hs1 o_hs2 o_hs3 o_hs4 o_hs5 o_ls1 o_ls2 o_ls3 o_ls4 o_ls5 o_gp5 o_gn5 o_dis driver
-xs_o vin 0 o_lx o_hs1 o_hs2 o_hs3 o_hs4 o_hs5 o_ls1 o_ls2 o_ls3 o_ls4 o_ls5 o_gp5 o_gn5 nbias stage
+xs_o vin 0 o_lx o_hs1 o_hs2 o_hs3 o_hs4 o_hs5 o_ls1 o_ls2 o_ls3 o_ls4 o_ls5 o_gp5 o_gn5 nbias vref stage
 
 * inductor current at the edges, 30 mA out of lx
 iload_s s_lx 0 30m

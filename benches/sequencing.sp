@@ -8,6 +8,9 @@ xbond vbat vin vss bond_wires
 xdecap vin vss decap
 vavin avin 0 pwl(0 0 100n 0 300n {vdd})
 xbias avin vss nbias pbias bias
+vref vref_src 0 0.6
+rref vref_src vref 1k
+cref vref vss 1p
 
 * logic rail
 * Absent until 2.5 us (vin first, vlogic late), present across the vin cycle at
@@ -31,7 +34,7 @@ xst_buf stagger st_req vlogic 0 sg13g2_buf_1
 
 * driver and stage
 xdriver vin vss vlogic pwm en stagger hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 dis driver
-xstage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias stage
+xstage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias vref stage
 cdis dis 0 10f
 
 * output filter, pre-biased at 1.2 V, 10 mA load

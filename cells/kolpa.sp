@@ -10,7 +10,7 @@ xpwm avin vss verr vsaw pwm nbias pbias pwm_comparator
 
 * power path
 xdrv vin vss vlogic pwm en stagger hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 dis driver
-xstage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias stage
+xstage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias vref stage
 xdecap vin vss decap
 
 * wire loads between blocks

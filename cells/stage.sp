@@ -1,12 +1,21 @@
 * segmented power stage
-.subckt stage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias
+.subckt stage vin vss lx hs1 hs2 hs3 hs4 hs5 ls1 ls2 ls3 ls4 ls5 gp5 gn5 nbias vref
+
+* buffer the first tap for the turn-off clamp
+* A buffer of its own keeps the five segments' inputs off tap 1, so its stagger
+* matches the other taps.
+xfa fa hs1 vin vin sg13_hv_pmos w=2u l=0.4u
+xfb fa hs1 vss vss sg13_hv_nmos w=1u l=0.45u
+xfc first fa vin vin sg13_hv_pmos w=16u l=0.4u ng=2
+xfd first fa vss vss sg13_hv_nmos w=8u l=0.45u
+* drives five NAND inputs, about 0.15 pF
 
 * high-side segments, each clamped while it commutes
-xh1 vin vss lx hs1 gp1 vbn high_segment
-xh2 vin vss lx hs2 gp2 vbn high_segment
-xh3 vin vss lx hs3 gp3 vbn high_segment
-xh4 vin vss lx hs4 gp4 vbn high_segment
-xh5 vin vss lx hs5 gp5 vbn high_segment
+xh1 vin vss lx hs1 first gp1 vbn high_segment
+xh2 vin vss lx hs2 first gp2 vbn high_segment
+xh3 vin vss lx hs3 first gp3 vbn high_segment
+xh4 vin vss lx hs4 first gp4 vbn high_segment
+xh5 vin vss lx hs5 first gp5 vbn high_segment
 
 * low-side segments
 xl1 vin vss lx ls1 gn1 low_segment
@@ -16,7 +25,7 @@ xl4 vin vss lx ls4 gn4 low_segment
 xl5 vin vss lx ls5 gn5 low_segment
 
 * clamp sink bias
-xref vin vss nbias vbn clamp_reference
+xref vin vss nbias vref vbn clamp_reference
 
 * wire loads
 xw1 lx vss cparasitic c=200f
@@ -25,9 +34,11 @@ xw1 lx vss cparasitic c=200f
 
 * one high-side segment and its three-level gate driver
 * While clamped, the gate is a mirror of a diode-connected replica of the
-* switch, and a sink from vbn sets the replica current. A timed kick moves the
-* gate most of the way first, because the replica alone settles too slowly.
-.subckt high_segment vin vss lx on gate vbn
+* switch, and a sink from vbn sets the replica current. At turn-on each segment
+* enters its clamp on its own tap. At turn-off every segment enters the clamp on
+* the first tap, and each is released on its own tap after a short delay, so
+* the five releases move the current one after another.
+.subckt high_segment vin vss lx on first gate vbn
 xsw lx gate vin vin sg13_hv_pmos w=840u l=0.4u ng=84
 * a fifth of 4200 um, 1.2 ohm in all at 3.0 V
 
@@ -43,9 +54,10 @@ xig hsb hsn vin vin sg13_hv_pmos w=80u l=0.4u ng=8
 xih hsb hsn vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 * taper of about three, hsb drives about 0.6 pF
 
-* clamp time, about 2.5 ns from entry to full drive
-xrd hsn dly vss rppd w=0.5u l=72u b=0
-* 37 kohm
+* turn-on clamp time, about 5 ns from entry to full drive
+* The last segment enters 2 ns after the first, and lx needs up to 2 ns more.
+xrd hsn dly vss rppd w=0.5u l=120u b=0
+* 62 kohm
 xcd dly vss cap_cmim w=5.8u l=5.8u
 * 50 fF
 xie2 hsdm dly vin vin sg13_hv_pmos w=4u l=0.4u
@@ -55,59 +67,66 @@ xih2 hsdn hsdm vss vss sg13_hv_nmos w=12u l=0.45u ng=2
 xii2 hsdb hsdn vin vin sg13_hv_pmos w=48u l=0.4u ng=6
 xij2 hsdb hsdn vss vss sg13_hv_nmos w=24u l=0.45u ng=3
 
-* full drive, on only when the input and its delayed copy agree
+* release delay at turn-off, about 2 ns
+xrr hsn rly vss rppd w=0.5u l=50u b=0
+* 26 kohm into the same 50 fF
+xcr rly vss cap_cmim w=5.8u l=5.8u
+xie3 hsrm rly vin vin sg13_hv_pmos w=4u l=0.4u
+xif3 hsrm rly vss vss sg13_hv_nmos w=2u l=0.45u
+xig3 hsrn hsrm vin vin sg13_hv_pmos w=24u l=0.4u ng=4
+xih3 hsrn hsrm vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+xii3 hsrb hsrn vin vin sg13_hv_pmos w=48u l=0.4u ng=6
+xij3 hsrb hsrn vss vss sg13_hv_nmos w=24u l=0.45u ng=3
+
+* hold full drive only while the first tap is on
+xna hold hsb vin vin sg13_hv_pmos w=12u l=0.4u ng=2
+xnb hold first vin vin sg13_hv_pmos w=12u l=0.4u ng=2
+xnc hold hsb nn vss sg13_hv_nmos w=12u l=0.45u ng=2
+xnd nn first vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+xaa full hold vin vin sg13_hv_pmos w=60u l=0.4u ng=6
+xab full hold vss vss sg13_hv_nmos w=30u l=0.45u ng=3
+* drives the pull-down and the turn-off replica switch, about 0.3 pF
+
+* full drive
 xpu1 pu hsb vin vin sg13_hv_pmos w=80u l=0.4u ng=8
-xpu2 gate hsdb pu vin sg13_hv_pmos w=80u l=0.4u ng=8
-* series pair, gate to vin in about 0.5 ns
-xpd1 gate hsb pd vss sg13_hv_nmos w=40u l=0.45u ng=4
+xpu2 gate hsrb pu vin sg13_hv_pmos w=80u l=0.4u ng=8
+* off once the input and its release copy are both low, gate to vin in about 0.5 ns
+xpd1 gate full pd vss sg13_hv_nmos w=40u l=0.45u ng=4
 xpd2 pd hsdb vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+* on once the input, its delayed copy and the first tap are all high
 
-* kick pulse, three inverters after hsb
-xka hka hsb vin vin sg13_hv_pmos w=2u l=0.4u
-xkb hka hsb vss vss sg13_hv_nmos w=1u l=0.45u
-xkc hkb hka vin vin sg13_hv_pmos w=2u l=0.4u
-xkd hkb hka vss vss sg13_hv_nmos w=1u l=0.45u
-xke hk hkb vin vin sg13_hv_pmos w=4u l=0.4u
-xkf hk hkb vss vss sg13_hv_nmos w=2u l=0.45u
-* minimum logic, sets a pulse of about 0.2 ns
+* turn-on kick
+xck hsn gate cap_cmim w=10u l=10u
+* 150 fF, moves the off gate part of the way to the threshold
 
-* turn-on kick, pulls the gate close to the clamp level
-xk1 gate hsb k1 vss sg13_hv_nmos w=20u l=0.45u ng=4
-xk2 k1 hk vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-* removes about 1 pC at tt, faster corners shorten the pulse
+* turn-on clamp, replica and sink
+xdo don gate vin vin sg13_hv_pmos w=280u l=0.4u ng=28
+* a third of the switch, so its sink slews the gate within about the stagger
+xdn1 don hsn dn1 vin sg13_hv_pmos w=200u l=0.4u ng=20
+xdn2 dn1 hsdb gate vin sg13_hv_pmos w=200u l=0.4u ng=20
+* wide, the replica current is about 2 mA
+xsn1 gate hsb sn1 vss sg13_hv_nmos w=80u l=0.45u ng=8
+xsn2 sn1 hsdn sn vss sg13_hv_nmos w=80u l=0.45u ng=8
+xsn3 sn vbn vss vss sg13_hv_nmos w=170u l=0.45u ng=17
+* 17 fingers of the reference diode, 1.7 mA, so the switch carries about a
+* fifth of the 34 mA rising edge at tt
 
-* turn-off kick, lifts the gate toward the clamp level
-xq1 q1 hsb vin vin sg13_hv_pmos w=120u l=0.4u ng=12
-xq2 gate hk q1 vin sg13_hv_pmos w=120u l=0.4u ng=12
-* helps the replica through the first volt
-
-* switch replica, diode-connected in either clamp
-xd dd gate vin vin sg13_hv_pmos w=100u l=0.4u ng=10
-* 1/8.4 of the switch
-xdn1 dd hsn dn1 vin sg13_hv_pmos w=100u l=0.4u ng=10
-xdn2 dn1 hsdb gate vin sg13_hv_pmos w=100u l=0.4u ng=10
-* turn-on clamp path
-xdf1 dd hsb df1 vin sg13_hv_pmos w=100u l=0.4u ng=10
-xdf2 df1 hsdn gate vin sg13_hv_pmos w=100u l=0.4u ng=10
-* turn-off clamp path
-
-* turn-on clamp sink, 7 mA in the switch
-xsn1 gate hsb sn1 vss sg13_hv_nmos w=40u l=0.45u ng=4
-xsn2 sn1 hsdn sn vss sg13_hv_nmos w=40u l=0.45u ng=4
-xsn3 sn vbn vss vss sg13_hv_nmos w=35u l=0.45u ng=4
-* 0.83 mA, 35 times the bias diode
-
-* turn-off clamp sink, 13 mA in the switch
-xsf1 gate hsn sf1 vss sg13_hv_nmos w=40u l=0.45u ng=4
-xsf2 sf1 hsdb sf vss sg13_hv_nmos w=40u l=0.45u ng=4
-xsf3 sf vbn vss vss sg13_hv_nmos w=64u l=0.45u ng=8
-* 1.55 mA, 64 times the bias diode, trimmed in simulation for drain bias
+* turn-off clamp, replica and sink
+xdf dof gate vin vin sg13_hv_pmos w=100u l=0.4u ng=10
+* 1/8.4 of the switch, fast enough from the full-on gate
+xdf1 dof full df1 vin sg13_hv_pmos w=100u l=0.4u ng=10
+xdf2 df1 hsrn gate vin sg13_hv_pmos w=100u l=0.4u ng=10
+xsf1 gate hold sf1 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xsf2 sf1 hsrb sf vss sg13_hv_nmos w=40u l=0.45u ng=4
+xsf3 sf vbn vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+* ten fingers, 1 mA, so the switch carries a little over a fifth of the 66 mA
+* falling edge at tt and lx stays up until the first release
 
 * wire loads
 xw1 gate vss cparasitic c=50f
 xw2 hsb vss cparasitic c=10f
 xw3 hsdb vss cparasitic c=10f
-xw4 hkb vss cparasitic c=5f
+xw4 full vss cparasitic c=10f
 .ends high_segment
 
 
@@ -124,18 +143,42 @@ xw1 gate vss cparasitic c=50f
 .ends low_segment
 
 
-* sink bias for the high-side clamps
-.subckt clamp_reference vin vss nbias vbn
+* sink reference for the high-side clamps
+* The current is vref over rppd, so the reference spreads with rppd alone, about
+* 10 %, where the constant-gm bias spread the clamp currents by a factor of three.
+.subckt clamp_reference vin vss nbias vref vbn
 
-* mirror nbias to vin
+* tail bias in the vin domain
 xb1 pb nbias vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 20 uA, two bias units
 xb2 pb pb vin vin sg13_hv_pmos w=8u l=1u ng=2
-xb3 vbn pb vin vin sg13_hv_pmos w=8u l=1u ng=2
 
-* sink reference
-xb4 vbn vbn vss vss sg13_hv_nmos w=1u l=0.45u
-* same L as the sinks, 20 uA
-xcb vbn vss cap_cmim w=52u l=52u
-* 4 pF holds vbn against the sinks' drain kick
+* OTA, PMOS inputs for the 0.6 V reference
+xta tail pb vin vin sg13_hv_pmos w=8u l=1u ng=2
+xpa na vref tail tail sg13_hv_pmos w=8u l=1u
+xpb amp rtop tail tail sg13_hv_pmos w=8u l=1u
+* long pair, a few mV of offset is under 1 % of vref
+xna na na vss vss sg13_hv_nmos w=2u l=1u
+xnb amp na vss vss sg13_hv_nmos w=2u l=1u
+xcc amp vss cap_cmim w=20u l=20u
+* 0.6 pF, dominant pole
+
+* follower and resistor, vref over 30 kohm
+xnf dm amp rtop vss sg13_hv_nmos w=8u l=1u
+xr1 rtop r1 vss rppd w=1u l=57.5u b=0
+xr2 r1 vss vss rppd w=1u l=57.5u b=0
+* two units of 15 kohm, 20 uA at 0.6 V
+
+* mirror into the sink reference
+xpm dm dm vin vin sg13_hv_pmos w=8u l=2u
+xpc vbn dm vin vin sg13_hv_pmos w=40u l=2u ng=5
+* 1:5, 100 uA, L = 2u against the drain-voltage difference
+xb4 vbn vbn vss vss sg13_hv_nmos w=10u l=0.45u
+* one 10 um finger, as the sinks are made of, so the ratio holds within about 1 % over corners
+xcb vbn vss cap_cmim w=80u l=80u
+* 10 pF holds vbn against the sinks' gate kick
+
+* wire loads
+xw1 amp vss cparasitic c=5f
+xw2 rtop vss cparasitic c=5f
 .ends clamp_reference

@@ -203,14 +203,21 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - At 50 mA the five-segment edge current still moves in one hard step, because the clamped
        segments do not carry the edge current before the first release to full drive.
      - high
-     - Clamps that reach their current within the stagger from a reference spreading about 10 %.
-     - Not built yet (``kolpa:spec:bounce_ratio``).
+     - Each segment enters its turn-on clamp on its own tap with a replica a third of the switch,
+       a sink large enough to slew the gate within about the stagger and a 150 fF kick from the
+       inverted input. At turn-off all five enter the clamp on the first tap and each is released
+       on its own tap about 2 ns later (``doc/notes/bounce-five-steps.md``).
+     - ``bounce`` at every corner, rows ``bounce_ratio`` and ``bounce_rise_edge``, and
+       ``doc/bounce_edges.png``.
    * - 24
      - The bounce bench measures the first period after the PWM starts, while the ring of the
        starting edges still adds about 30 mV.
      - medium
-     - Measure edges after at least three periods.
-     - Not built yet (``kolpa:spec:bounce_ratio``).
+     - The edges are read in the fourth period. Each case first searches its pulse widening so
+       that the mean inductor current in that period is within 1.5 mA of the load, because the
+       open-loop PWM let the valley current drift from 34 to about 25 mA by then
+       (``doc/notes/bounce-bench-inductor-drift.md``).
+     - ``bounce`` and ``plain`` print the mean inductor current and the widening of every case.
    * - 25
      - The start-up bench resolves settling to 0.5 us only and stops near 50 us at tt.
      - medium
@@ -219,29 +226,138 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
        (``doc/notes/time-step-collapse.md``), and it also happens at full supply.
      - ``startup`` at every corner and ``measure/tests/test_startup.py``.
    * - 26
-     - The steady run at ff_hot and 3.3 V stops at 1.03 us.
+     - The steady run at ff_hot and 3.3 V stops at 1.03 us with KLU.
      - medium
-     - A 0.2 ns step limit in ``steady``. That run also passes without KLU at a 0.3 ns limit, but
-       KLU stays, because the efficiency and idle benches share the include and pass with it.
-     - ``steady`` at every corner and in the mismatch samples.
+     - A 0.2 ns step limit in ``steady``. The operating points of the converter, start-up and
+       bounce benches converge with the default solver at zero supply. The bounce bench no longer
+       uses KLU. The others keep it, because without it the steady run at tt took more than
+       15 CPU minutes against about 8, and the start-up run at tt did not finish in 30 minutes.
+     - ``steady``, ``efficiency``, ``idle``, ``startup`` and ``bounce`` at every corner; open
+       (``klu``).
    * - 27
      - The Makefile checks the verdict line of ``signoff run`` itself.
      - low
-     - Not changed yet. The check accepts SIGNOFF PASS and SIGNOFF OPEN with their summaries.
-     - ``make check``.
+     - ``make check`` now ends with the exit status of ``signoff run`` (0 for PASS and OPEN,
+       1 for FAIL).
+     - ``make check`` in ``.ci/run``.
    * - 28
      - A lower clamp helped the ratio only by making single-segment mode worse.
      - high
-     - The ratio must fall through the five-segment figures.
-     - Not built yet (``kolpa:spec:bounce_ratio``).
+     - The ratio is set against the plain single-switch stage as well as against single-segment
+       mode. A lower turn-on clamp also raises the single-segment figures, because the rest of the
+       edge current then moves at the release of all five at once. The note gives both modes and the
+       plain stage for each clamp level that was tried.
+     - ``bounce`` and ``plain`` at every corner.
    * - 29
      - The steady figures drift by up to 10 mV per microsecond in a mismatch sample, because the
        precharge is not the sample's own equilibrium.
      - high
      - Start each run at its own equilibrium, or run until the drift is below 0.5 mV/us.
-     - Not built yet. ``steady`` prints ``vout_slope_mv_per_us`` beside each figure.
+     - Not built yet (``steady_equilibrium``). ``steady`` prints ``vout_slope_mv_per_us`` beside
+       each figure.
    * - 30
      - The five-segment figures are not set against a plain single-switch stage.
      - high
-     - A bench of its own for such a stage.
-     - Not built yet (``kolpa:spec:bounce_ratio``).
+     - ``benches/plain.sp`` holds one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers
+       and no clamp, on the same board and with the same current search as the bounce bench.
+     - ``plain`` at every corner (printed, not a row).
+   * - 31
+     - The clamp currents came from the constant-gm bias and spread from 5.8 to 18.4 mA over the
+       corners.
+     - high
+     - The sink reference is vref over 30 kohm of rppd, buffered by an OTA in the stage and mirrored
+       five times into a 10 um diode of the same finger as the sinks. rppd spreads by -8.5 % and
+       +10 % at ss_cold and ff_hot, and a 1 um diode added about 10 % more against the 10 um
+       fingers.
+     - ``bounce`` at every corner, and the clamp currents in ``doc/notes/bounce-five-steps.md``.
+
+Review of the clamp rework
+--------------------------
+
+The rework of the high-side clamp (rows 23, 24 and 31) was reviewed against the specification and
+the architecture from its netlist, before it was built into the product. No run was made for the
+review itself. The figures in the last column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - A turn-off clamp below a fifth of the 66 mA edge moves the rest of the current at once,
+       when all five segments enter the clamp together.
+     - high
+     - The turn-off sink was raised to 1 mA, so the clamp is at or above a fifth at every corner
+       and lx stays up until the first release.
+     - ``bounce`` at every corner, clamp currents in ``doc/notes/bounce-five-steps.md``.
+   * - 33
+     - A turn-on clamp above 1.25 times a fifth lets four segments carry the whole edge current.
+     - high
+     - The turn-on sink was lowered to 1.7 mA (0.97 of a fifth at tt, up to 1.2 at ff_hot).
+     - ``bounce`` at every corner.
+   * - 34
+     - The clamp current spreads by more than the reference, and the rising-edge target moves the
+       other way with supply.
+     - high
+     - Not met. The turn-on clamp spreads from 0.57 to 1.2 of a fifth over the corners.
+     - Open (``clamp_window``).
+   * - 35
+     - The replica current (about 2 mA in each of the five turn-on replicas) is one step in
+       single-segment mode, which a plain stage does not have, so it can flatter the ratio.
+     - high
+     - The five-segment figures are also set against the plain single-switch stage.
+     - ``plain`` at every corner.
+   * - 36
+     - In single-segment mode all five segments enter the turn-off clamp at tap 5, so the modes
+       no longer leave full drive at the same time, and a clamp below a fifth splits the
+       single-segment edge into two steps.
+     - high
+     - The turn-off clamp is kept at or above a fifth, so single-segment mode moves its current at
+       the release alone.
+     - ``bounce`` at every corner.
+   * - 37
+     - The clamp windows shrink at bcs passives and grow at wcs against the lx edges.
+     - medium
+     - Not run yet.
+     - Open (``crossings``).
+   * - 38
+     - The OTA of the clamp reference may lose headroom at ss -20 C, and its stability and
+       start-up are not shown.
+     - medium
+     - Not run yet.
+     - Open (``clamp_reference_loop``).
+   * - 39
+     - vbn is kicked by the sinks at each edge, so later segments see the earlier ones' kicks.
+     - medium
+     - 10 pF on vbn and a 100 uA reference diode. vbn still moves by 40 to 70 mV at an edge.
+     - Open (``clamp_window``).
+   * - 40
+     - The five clamps and delay chains mismatch.
+     - medium
+     - A project row holds ``bounce.ratio_pct`` in five mismatch samples at tt.
+     - ``bounce_ratio_mismatch``.
+   * - 41
+     - The first tap drives five more gates, which slows it and shortens the first stagger.
+     - medium
+     - A buffer of its own in the stage takes the first tap to the five segments.
+     - ``driver`` rows ``stagger_min`` and ``stagger_max``.
+   * - 42
+     - A pulse shorter than the clamp windows leaves a segment clamped or turns a late segment on
+       after the first tap has fallen.
+     - medium
+     - Not run yet.
+     - Open (``driver_pulse_sweep``).
+   * - 43
+     - The replicas, the longer clamped time and the always-on reference cost efficiency.
+     - medium
+     - Measured at the efficiency point.
+     - ``efficiency`` at every corner.
+   * - 44
+     - Without avin or vref the clamps carry no current and the segments switch hard.
+     - low
+     - The controller of the architecture holds en low through its 20 us wait after reset.
+     - Not run yet with avin or vref absent (``sequencing_reference``).

@@ -14,11 +14,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def bounce(folder):
-    """Die ground against board ground, one period at 50 mA, both modes."""
+    """Die ground against board ground, the fourth period at 50 mA, both modes."""
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for mode, colour in (("single", "tab:red"), ("five", "tab:blue")):
         data = waveform.read(os.path.join(folder, f"bounce_{mode}_load.txt"), ["time", "v(vss)", "v(pwm)"])
-        window = (data["time"] > 1.12e-6) & (data["time"] < 1.2e-6)
+        window = (data["time"] > 0.83e-6) & (data["time"] < 0.93e-6)
         time_ns = data["time"][window] * 1e9
         axes[0].plot(time_ns, data["v(pwm)"][window], color=colour, label=f"{mode}-segment")
         axes[1].plot(time_ns, 1e3 * data["v(vss)"][window], color=colour, label=f"{mode}-segment")

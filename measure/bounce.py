@@ -5,7 +5,7 @@ import numpy as np
 from measure import waveform
 
 WINDOW = 20e-9
-SETTLE = 1.1e-6
+SETTLE = 0.83e-6
 MODES = ("five", "single")
 LOADS = ("load", "noload")
 
@@ -25,7 +25,7 @@ def peak_to_peak(time, ground, edges):
 
 
 def edge_swings(time, ground, pwm, settle=SETTLE):
-    """Peak-to-peak ground after rising and after falling PWM edges, skipping the first period."""
+    """Peak-to-peak ground after rising and after falling PWM edges from the fourth period on."""
     level = (pwm.max() + pwm.min()) / 2
     rising = waveform.crossings(time, pwm, level, rising=True)
     falling = waveform.crossings(time, pwm, level, rising=False)
