@@ -153,9 +153,18 @@ xb1 pb nbias vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 20 uA, two bias units
 xb2 pb pb vin vin sg13_hv_pmos w=8u l=1u ng=2
 
+* filter vref
+* The OTA's tail follows the vin bounce, and its input pair would couple it into
+* the vref pin that the sawtooth shares.
+xrf vref vrf vss rppd w=1u l=57.5u b=0
+xrf2 vrf vrf2 vss rppd w=1u l=57.5u b=0
+* 30 kohm, no DC current
+xcf vrf2 vss cap_cmim w=37u l=37u
+* 2 pF, 60 ns, settled long before the first edge
+
 * OTA, PMOS inputs for the 0.6 V reference
 xta tail pb vin vin sg13_hv_pmos w=8u l=1u ng=2
-xpa na vref tail tail sg13_hv_pmos w=8u l=1u
+xpa na vrf2 tail tail sg13_hv_pmos w=8u l=1u
 xpb amp rtop tail tail sg13_hv_pmos w=8u l=1u
 * long pair, a few mV of offset is under 1 % of vref
 xna na na vss vss sg13_hv_nmos w=2u l=1u

@@ -361,3 +361,10 @@ review itself. The figures in the last column come from the runs named there.
      - low
      - The controller of the architecture holds en low through its 20 us wait after reset.
      - Not run yet with avin or vref absent (``sequencing_reference``).
+   * - 45
+     - The OTA's input pair couples the vin bounce into the vref pin, which the sawtooth shares. In
+       the first CI run of the rework, the steady run at ff_hot and 3.3 V and the efficiency run at
+       ff_hot stopped with a time step too small at node vref.
+     - medium
+     - 30 kohm of rppd and 2 pF between the vref pin and the OTA input.
+     - ``steady`` and ``efficiency`` at ff_hot.
