@@ -10,7 +10,9 @@ vlog vlogic 0 {vlogic}
 vlogb vlogic_bench 0 {vlogic}
 vref vref_src 0 0.6
 rref vref_src vref 1k
-cref vref vss 1p
+cref vref 0 100p
+* The vref pin is decoupled on the board. With 1 pF to the die ground, the clamp reference's
+* coupling to the die ground stopped runs with a time step too small at vref.
 vrefss vrefss_src 0 0.6
 rrefss vrefss_src vref_ss 1k
 crefss vref_ss vss 1p
