@@ -2,9 +2,9 @@
 .include cells/kolpa.sp
 .include benches/board.sp
 
-* The operating point at zero supply also converges with the default sparse solver, but the steady
-* run at tt and 3.3 V then took more than 15 CPU minutes against about 8, so these benches keep KLU.
-.option klu
+* These benches use the default sparse solver. With KLU, runs stopped with a time step too small
+* at node vref once the stage's clamp reference was tied to it, and a stopping run passed that
+* point without KLU. A steady run then takes more than 15 CPU minutes against about 8.
 
 * Logic inputs enter as 0 or 1 on code0..code4, en_in and stagger_in and are driven onto the pins
 * by kit buffers on their own rail, so the IP's vlogic current excludes the bench's logic.

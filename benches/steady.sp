@@ -11,8 +11,7 @@ vlogb vlogic_bench 0 {vlogic}
 vref vref_src 0 0.6
 rref vref_src vref 1k
 cref vref 0 100p
-* The vref pin is decoupled on the board. With 1 pF to the die ground, the clamp reference's
-* coupling to the die ground stopped runs with a time step too small at vref.
+* The vref pin is decoupled on the board.
 vrefss vrefss_src 0 0.6
 rrefss vrefss_src vref_ss 1k
 crefss vref_ss vss 1p

@@ -229,9 +229,11 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - The steady run at ff_hot and 3.3 V stops at 1.03 us with KLU.
      - medium
      - A 0.2 ns step limit in ``steady``. The operating points of the converter, start-up and
-       bounce benches converge with the default solver at zero supply. The bounce bench no longer
-       uses KLU. The others keep it, because without it the steady run at tt took more than
-       15 CPU minutes against about 8, and the start-up run at tt did not finish in 30 minutes.
+       bounce benches converge with the default solver at zero supply. The bounce, steady,
+       efficiency and idle benches no longer use KLU, because with it runs stopped at node vref
+       once the clamp reference was tied to that pin. A steady run then takes about twice the CPU
+       time. The start-up bench keeps KLU, because without it the tt run did not finish in
+       30 minutes.
      - ``steady``, ``efficiency``, ``idle``, ``startup`` and ``bounce`` at every corner; open
        (``klu``).
    * - 27
@@ -366,5 +368,9 @@ review itself. The figures in the last column come from the runs named there.
        the first CI run of the rework, the steady run at ff_hot and 3.3 V and the efficiency run at
        ff_hot stopped with a time step too small at node vref.
      - medium
-     - 30 kohm of rppd and 2 pF between the vref pin and the OTA input.
-     - ``steady`` and ``efficiency`` at ff_hot.
+     - 30 kohm of rppd and 2 pF between the vref pin and the OTA input, and 100 pF from the vref
+       pin to board ground in the converter benches. Neither stopped the runs at vref: with both, a
+       mismatch sample at tt and 3.3 V still stopped at 0.10 us. The stopping runs pass without KLU,
+       so the converter benches now use the default solver (row 26).
+     - ``steady`` and ``efficiency`` at every corner; the CI run of this change was not finished
+       when this was written.

@@ -33,6 +33,11 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | sawtooth at 1.45 V | rshunt 1e9, cshunt 1e-15, gmin 1e-9, chgtol 1e-15 to 1e-17, itl4 3 to 6, no KLU | each stops within 55 us |
 | sawtooth at 1.45 V | 40 or 100 fF on the latch outputs | stops at 12 us |
 | sawtooth at 1.45 V | latch of two inverters with pull-down set and reset, no series stacks | stops at 30 us instead of 3 us, now at plain inverter outputs (`saw_clk`, `kick`, `set`) |
+| steady and efficiency, clamp reference on vref, 1 pF from vref to the die ground | step limit 0.2 ns | 2 of 19 runs stop at node vref (ff_hot 3.3 V at 1.27 us, efficiency ff_hot at 0.56 us) |
+| the same with 30 kohm and 2 pF between vref and the OTA | step limit 0.2 ns | 4 of 19 runs stop at node vref, ss_cold 3.3 V already at 0.11 us |
+| the same, vref decoupled by 100 pF to board ground | step limit 0.2 ns, KLU | the ss_cold 3.3 V run passes 0.11 us in a 0.4 us trial, but mismatch sample 4 at tt 3.3 V stops at 0.10 us in the CI run |
+| without the filter, 100 pF to board ground | step limit 0.2 ns, KLU | 3 of 5 trial runs stop at node vref (ff_hot 3.3 V at 1.11 us, tt 3.3 V at 0.55 us, sample 4 at 0.12 us) |
+| sample 4 at tt 3.3 V, with and without the filter, 100 pF to board ground | step limit 0.2 ns, no KLU | both pass the stopping point in 0.4 us trials |
 
 The latch experiments show that the run-away is not tied to one node or one gate form, so the circuit was left as it was and the step limits carry the fix.
 
