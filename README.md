@@ -16,15 +16,42 @@ Kolpa is a 10 MHz synchronous buck converter IP for IHP SG13G2. It turns a 2.4 t
                                           vss (1 nH to board)    +------ 2.2 uH, 2.2 uF --+--> vout
 ```
 
+The clamp reference of the high-side segments is vref over rppd, set inside the stage, so `vref` goes to the stage as well as to the sawtooth.
+
 ## Results
 
-Every figure below is from the schematic (transistor level with estimated wire loads), made by the sign-off run through `.ci/run` in a fresh clone named under the table (`build/signoff/kolpa/report.json` and the run logs beside it). No figure comes from an extracted layout yet, because the power cell is not drawn, so the extracted column that the bounce and efficiency rows will need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency.
+Every figure below is from the schematic (transistor level with estimated wire loads), made by the runs named under the table (`build/signoff/kolpa/report.json` and the run logs beside it). No figure comes from an extracted layout yet, because the power cell is not drawn, so the extracted column that the bounce and efficiency rows will need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency.
 
-The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers and no clamp, on the same board) is the comparison that single-segment mode can't flatter. Its figures come from `signoff sim signoff/kolpa.toml plain` at the three corners, run on the same commit, because the sign-off runs only benches that hold a row.
+The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers and no clamp, on the same board) is the comparison that single-segment mode can't flatter. Its figures come from `signoff sim signoff/kolpa.toml plain` at the three corners, because the sign-off runs only benches that hold a row.
 
-TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output at 5 / 50 mA, 2.4 V in (V) | 1.176 to 1.224 | 1.201 / 1.189 | 1.202 / 1.191 | 1.199 / 1.186 |
+| Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.200 / 1.191 | 1.200 / 1.193 | 1.199 / 1.188 † |
+| Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.183 to 1.203 | | |
+| Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 9.9 / 7.7 | 8.9 / 6.2 | 11.4 / 9.4 † |
+| Efficiency at 30 mA, 3.0 V (%) | at least 70 | 74.9 | 74.8 | 74.0 † |
+| Controller current, 3.3 V, no load (mA) | at most 1 | 0.670 | | |
+| Bounce ratio at 50 mA, worse edge (%) | at most 70 | 53.9 | 48.7 | 56.1 |
+| Bounce ratio at 50 mA, rising / falling edge (%) | rising at most 70 | 40.8 / 53.9 | 43.4 / 48.7 | 56.1 / 54.4 |
+| Bounce ratio, 5 mismatch samples (%) | at most 70 | 53.5 to 54.9 | | |
+| Die ground, five-segment mode, 50 mA, rising / falling (mV) | | 60.7 / 134.0 | 47.1 / 92.7 | 86.8 / 146.2 |
+| Die ground, single-segment mode, 50 mA, rising / falling (mV) | | 148.8 / 248.8 | 108.5 / 190.4 | 154.9 / 268.6 |
+| Die ground, plain single-switch stage, 50 mA, rising / falling (mV) | | 135.6 / 184.1 | 180.1 / 174.4 | 188.2 / 198.9 |
+| Five-segment over plain stage, rising / falling (%) | | 45 / 73 | 26 / 53 | 46 / 73 |
+| Bounce ratio at no load, rising / falling edge (%) | | 63.7 / 72.9 | 34.6 / 45.7 | 70.7 / 27.0 |
+| Error amplifier loop phase margin (deg) | at least 60 | 100.0 | 96.6 | 101.9 |
+| Reference-current loop phase margin (deg) | at least 60 | 87.4 | 87.8 | 87.0 |
+| Bias / sawtooth settling after the supply ramp (us) | at most 10 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Start-up branch current after settling (pA) | | 5.4 | 3.7 | 16.2 |
+| Sawtooth bottom / top (V) | | 0.439 / 0.772 | 0.437 / 0.759 | 0.443 / 0.778 |
+| Untrimmed sawtooth frequency (MHz) | | 10.24 | 8.27 | 12.63 |
+| lx pulses without vlogic | 0 | 0 | 0 | 0 |
+| Shortest dead time, en and stagger toggled (ns) | at least 0.7 | 1.32 | 1.90 | 1.30 |
+| Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.478 |
+| Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.80 / 2.00 | 1.58 / 1.33 |
 
-RUNLINE
+Runs: the sign-off through `.ci/run` in a fresh clone of commit 3f4e08e on 2026-12-23 (the first commit of the clamp rework), except the cells marked †. That run ended SIGNOFF FAIL, because the steady run at ff_hot and 3.3 V and the efficiency run at ff_hot stopped with a time step too small at node vref. The cells marked † come from `signoff sim` of those two benches at ff_hot on commit 5a3b0a2, which adds a filter on vref in the stage. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The final commit runs the converter benches without KLU, because with KLU other runs stopped at node vref. Its CI run was started but had not finished when this was written (see the time-step note).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
@@ -50,7 +77,7 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 `make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It needs these tools on the PATH: `signoff` (the sign-off command, which runs every bench at every corner and judges each row), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-One whole CI run takes about 45 minutes of wall time on this machine (8 cores). One steady run takes about 8 CPU minutes under the sign-off's parallel load, above the 5 minutes planned, because a 0.2 ns step limit is needed to keep Newton from running away (`doc/notes/time-step-collapse.md`). The start-up run takes about 25 CPU minutes, with a 0.15 ns limit, for the same reason.
+One whole CI run took 56 minutes of wall time on this machine (8 cores) with KLU in the converter benches, against the 30 minutes aimed at. Without KLU a steady run takes more than 15 CPU minutes instead of about 8, so the whole run will take longer. A start-up run takes about 25 CPU minutes and a bounce run about 13, because the step limits that keep Newton from running away set most of their time points (`doc/notes/time-step-collapse.md`).
 
 ## Documents
 
