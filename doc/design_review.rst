@@ -372,5 +372,6 @@ review itself. The figures in the last column come from the runs named there.
        pin to board ground in the converter benches. Neither stopped the runs at vref: with both, a
        mismatch sample at tt and 3.3 V still stopped at 0.10 us. The stopping runs pass without KLU,
        so the converter benches now use the default solver (row 26).
-     - ``steady`` and ``efficiency`` at every corner; the CI run of this change was not finished
-       when this was written.
+     - ``steady`` and ``efficiency`` at every corner. In the CI run without KLU every steady run
+       reached its end, but the efficiency run at tt still stopped at vref and the sequencing run at
+       tt at xbond.nv. Open.

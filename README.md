@@ -51,7 +51,7 @@ The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast t
 | Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.478 |
 | Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.80 / 2.00 | 1.58 / 1.33 |
 
-Runs: the sign-off through `.ci/run` in a fresh clone of commit 3f4e08e on 2026-12-23 (the first commit of the clamp rework), except the cells marked †. That run ended SIGNOFF FAIL, because the steady run at ff_hot and 3.3 V and the efficiency run at ff_hot stopped with a time step too small at node vref. The cells marked † come from `signoff sim` of those two benches at ff_hot on commit 5a3b0a2, which adds a filter on vref in the stage. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The final commit runs the converter benches without KLU, because with KLU other runs stopped at node vref. Its CI run was started but had not finished when this was written (see the time-step note).
+Runs: the sign-off through `.ci/run` in a fresh clone of commit 3f4e08e on 2026-12-23 (the first commit of the clamp rework), except the cells marked †. That run ended SIGNOFF FAIL, because the steady run at ff_hot and 3.3 V and the efficiency run at ff_hot stopped with a time step too small at node vref. The cells marked † come from `signoff sim` of those two benches at ff_hot on commit 5a3b0a2, which adds a filter on vref in the stage. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The final commit runs the converter benches without KLU, because with KLU other runs stopped at node vref. Its CI run (fresh clone of a0a3774) ended SIGNOFF FAIL: the efficiency run at tt stopped at node vref and the sequencing run at tt at node xbond.nv, both with a time step too small. Every other run of it reached its end, and the planted fault was caught. This design is therefore not signed off, and the stops are open (doc/notes/time-step-collapse.md).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
