@@ -70,7 +70,9 @@ echo "trim_code = $&code"
 
 * efficiency run, enabled at that code
 alter ven dc = 1
-tran 0.3n 3.5u
+* Keep the step at 0.2 ns, as in the steady bench. At 0.3 ns Newton ran away at the sawtooth's
+* reset latch and the run stopped (doc/notes/time-step-collapse.md).
+tran 0.2n 3.5u
 let vcap = v(vout) - v(xb.xf.nc)
 let iind = -i(bpre)
 let iload = 0*time + 30m

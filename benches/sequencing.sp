@@ -54,9 +54,10 @@ blow_rise low_rise 0 v=max(0,ddt(v(low_on)))
 .save v(high_rise) v(low_rise) v(vin)
 .save v(xstage.gp1) v(xstage.gp2) v(xstage.gp3) v(xstage.gp4) v(gp5)
 .save v(xstage.gn1) v(xstage.gn2) v(xstage.gn3) v(xstage.gn4) v(gn5)
-* Cap the step at 0.5 ns. With 5 ns steps Newton runs away at the enable edge, because the
-* kit's MOS model carries no voltage limiting (doc/notes/time-step-collapse.md).
-.tran 5n 4600n 0 0.5n uic
+* Cap the step at 0.25 ns. The kit's MOS model carries no voltage limiting, so Newton runs away
+* at the enable edge with 5 ns steps and in the clamp sinks' stacks with 0.5 ns steps
+* (doc/notes/time-step-collapse.md).
+.tran 5n 4600n 0 0.25n uic
 
 * turn-ons while vlogic is absent
 .meas tran high_late integ v(high_rise) from=0 to=2500n

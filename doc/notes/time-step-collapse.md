@@ -38,11 +38,17 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | the same, vref decoupled by 100 pF to board ground | step limit 0.2 ns, KLU | the ss_cold 3.3 V run passes 0.11 us in a 0.4 us trial, but mismatch sample 4 at tt 3.3 V stops at 0.10 us in the CI run |
 | without the filter, 100 pF to board ground | step limit 0.2 ns, KLU | 3 of 5 trial runs stop at node vref (ff_hot 3.3 V at 1.11 us, tt 3.3 V at 0.55 us, sample 4 at 0.12 us) |
 | sample 4 at tt 3.3 V, with and without the filter, 100 pF to board ground | step limit 0.2 ns, no KLU | both pass the stopping point in 0.4 us trials |
+| efficiency, tt, no KLU (CI of a0a3774) | step limit 0.3 ns in the enabled run | stops at 0.864 us at node vref |
+| sequencing, tt, no KLU (CI of a0a3774) | step limit 0.5 ns | stops at 3.130 us at node xbond.nv |
+| efficiency, every corner, the CI decks of a0a3774 | step limit 0.2 ns | each runs to its end (74.7, 74.8 and 74.1 % at tt, ss_cold and ff_hot) |
+| sequencing, every corner, the CI decks of a0a3774 | step limit 0.25 ns | each runs to its end, about 220 s each |
 
-The latch experiments show that the run-away is not tied to one node or one gate form, so the circuit was left as it was and the step limits carry the fix.
+The two stops of the CI of a0a3774 were traced with the same evaluation log. In the efficiency run the first wild iterate is again the sawtooth's reset latch (`xpq3`, `xpq4` at 7.6 V, then 19 V on the next attempt), and within that attempt the whole die moves by about 25 V and the iterate reaches 1.5e7 V before the model returns NaN. In the sequencing run it starts at the floating stack nodes of the clamp sinks and pull-ups in the high-side segments (`xsf1`/`xsf2`, `xpd1`/`xpd2`, `xdn1`/`xdn2` at -7 to -41 V). Neither involves the clamp reference or the vref pin: vref is named because it is the first node that ngspice checks. The clamp reference changed the circuit, which moved the stops, as any change can.
+
+The latch experiments show that the run-away is not tied to one node or one gate form, so the circuit was left as it was and the step limits carry the fix. The Newton loop in the ngspice source (`niiter.c`) also raises every iteration limit below 100 to 100, so a diverging attempt always runs long enough to reach NaN, and `itl4` is no lever.
 
 Earlier settings tried on the steady run, with the same outcome: gear with reltol 1e-3, step limits of 0.2, 0.3 and 0.5 ns, `itl4` of 50 and 100, `gmin` 1e-10, `trtol` 3, `xmu` 0.45, 100 pF on the reference pins and wire loads on the floating stack nodes of the sawtooth latch and trim DAC.
 
 ## Fix and open items
 
-The steady bench limits its step to 0.2 ns, the sequencing bench to 0.5 ns and the start-up bench to 0.15 ns, and every run of the sign-off reaches its end. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
+The steady and efficiency benches limit their step to 0.2 ns, the sequencing bench to 0.25 ns and the start-up bench to 0.15 ns. With these limits the efficiency and sequencing runs in the table reached their end at every corner, and every other run reached its end in the CI of a0a3774. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
