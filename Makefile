@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop startup sequencing driver
 
-.PHONY: all typical check test signoff plots clean
+.PHONY: all typical check test signoff mismatch plots clean
 
 all: typical
 
@@ -20,6 +20,11 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# steady bench in 30 mismatch samples at tt and 3.0 V
+mismatch:
+	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=3.0 --out build/mismatch; \
+	status=$$?; cat build/mismatch/spec/table.md || exit 1; exit $$status
 
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3

@@ -224,7 +224,10 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - Settling from ``measure.startup`` at 0.1 us, the start-up branch current printed after
        settling, and a 0.15 ns step limit. The stop is a Newton run-away at a sawtooth reset event
        (``doc/notes/time-step-collapse.md``), and it also happens at full supply.
-     - ``startup`` at every corner and ``measure/tests/test_startup.py``.
+     - ``startup`` at every corner and ``measure/tests/test_startup.py``. The settling of 0 us
+       was read against the waveform of the ss_cold run of the CI of a0a3774: at the end of the
+       1 us ramp both bias currents are within 1.3 % of their final values, and the first
+       sawtooth period after it is 119.3 ns against 120.9 ns.
    * - 26
      - The steady run at ff_hot and 3.3 V stops at 1.03 us with KLU.
      - medium
@@ -374,4 +377,8 @@ review itself. The figures in the last column come from the runs named there.
        so the converter benches now use the default solver (row 26).
      - ``steady`` and ``efficiency`` at every corner. In the CI run without KLU every steady run
        reached its end, but the efficiency run at tt still stopped at vref and the sequencing run at
-       tt at xbond.nv. Open.
+       tt at xbond.nv. A log of the model's evaluations placed both run-aways away from the clamp
+       reference, in the sawtooth's reset latch and in the clamp sinks' stacks, and vref is only the
+       first node that ngspice checks (doc/notes/time-step-collapse.md). The efficiency run now
+       steps at 0.2 ns and the sequencing run at 0.25 ns, and the CI decks of a0a3774 with those
+       steps reached their end at every corner.

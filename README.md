@@ -55,7 +55,7 @@ Runs: the sign-off through `.ci/run` in a fresh clone of commit 3f4e08e on 2026-
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
-The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp.
+The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp. In the ss_cold waveform of the CI run of a0a3774 the bias currents are within 1.3 % of their final values at the end of the ramp, and the first period after it is 119.3 ns against 120.9 ns.
 
 Rows of the model, the controller and the transistor calibration have no bench yet, and the drawn power cell does not exist yet. `signoff/pending` lists each open row and part with its reason.
 
