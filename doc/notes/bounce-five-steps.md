@@ -20,6 +20,9 @@ The ratios below are five-segment over single-segment mode at 50 mA (rising / fa
 | 3 | turn-off on the first tap, vref over rppd with a 1 um diode | 63 / 64 | 40 / 52 | 64 / 73 |
 | 4 | 10 um reference finger, replica 1/3, 2.0 mA turn-on sink | 62 / 61 | 52 / 50 | 75 / 58 |
 | 5 | 1.7 mA turn-on sink | 40 / 54 | 43 / 48 | 56 / 55 |
+| 5, as landed | 30 kohm and 2 pF before the reference OTA (CI run of e6e759d) | 40.7 / 54.1 | 52.0 / 50.8 | 54.7 / 54.9 |
+
+Between the CI runs of 3f4e08e and e6e759d, which differ in the vref filter and in the converter benches' solver and decoupling, the ss_cold single-segment rising edge fell from 108.5 to 90.4 mV while the five-segment one stayed at 47 mV, so the ss_cold rising ratio went from 43 to 52 %. The cause of that change was not traced.
 
 A 1.9 mA sink gave 54 / 59, 39 / 48 and 74 / 60. The rising-edge ratio at ff_hot is the sensitive one, and most of its change comes from single-segment mode. When the turn-on clamp carries less than the edge current, the rest of it moves when the segments are released. In single-segment mode all five release together, so that remainder is one hard step, and the single-segment figure rises. Part of the gain from attempt 4 to attempt 5 is therefore in the denominator. The five-segment figures themselves fell from 74 to 60 mV at tt and from 98 to 87 mV at ff_hot on the rising edge, and moved by less than 6 mV on the falling edge. The plain single-switch stage is the comparison that this effect can't flatter, and the README sets the five-segment figures against it.
 
