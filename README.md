@@ -57,7 +57,7 @@ The bounce bench reads the die ground in the fourth PWM period, after a search o
 
 The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp. In the ss_cold waveform of the CI run of a0a3774 the bias currents are within 1.3 % of their final values at the end of the ramp, and the first period after it is 119.3 ns against 120.9 ns.
 
-Rows of the model, the controller and the transistor calibration have no bench yet, and the drawn power cell does not exist yet. `signoff/pending` lists each open row and part with its reason.
+Rows of the model, the controller and the transistor calibration have no bench yet. A first cut of the drawn power cell exists on the branch `power-layout` only: it passes DRC and LVS, but its tap wiring makes the stagger about three times too long, so it does not replace the schematic yet. `signoff/pending` lists each open row and part with its reason.
 
 ## Using it
 
