@@ -51,7 +51,7 @@ The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast t
 | Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.478 |
 | Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.79 / 2.00 | 1.58 / 1.33 |
 
-Runs: the sign-off through `.ci/run` in a fresh clone of commit 3f4e08e on 2026-12-23 (the first commit of the clamp rework), except the cells marked †. That run ended SIGNOFF FAIL, because the steady run at ff_hot and 3.3 V and the efficiency run at ff_hot stopped with a time step too small at node vref. The cells marked † come from `signoff sim` of those two benches at ff_hot on commit 5a3b0a2, which adds a filter on vref in the stage. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The final commit runs the converter benches without KLU, because with KLU other runs stopped at node vref. Its CI run (fresh clone of a0a3774) ended SIGNOFF FAIL: the efficiency run at tt stopped at node vref and the sequencing run at tt at node xbond.nv, both with a time step too small. Every other run of it reached its end, and the planted fault was caught. This design is therefore not signed off, and the stops are open (doc/notes/time-step-collapse.md).
+Runs: the sign-off through `.ci/run` in a fresh clone of commit e6e759d on 2026-12-23, except the start-up rows (bias and sawtooth settling, start-up branch current, sawtooth bottom and top, untrimmed frequency). Those come from the CI run of commit a0a3774, because in the run of e6e759d the three start-up runs reached the 30-minute limit of a run while the machine carried other work, and the start-up bench has been unchanged since a0a3774. That bench now has 45 minutes a run. The run of e6e759d ended SIGNOFF FAIL on the start-up time-outs alone. Every other run reached its end, every row that it measured was met or is a stretch row, and the planted fault was caught. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The efficiency and sequencing benches now take smaller steps, after Newton run-aways stopped their runs (doc/notes/time-step-collapse.md).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
@@ -77,7 +77,7 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 `make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It needs these tools on the PATH: `signoff` (the sign-off command, which runs every bench at every corner and judges each row), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-One whole CI run took 56 minutes of wall time on this machine (8 cores) with KLU in the converter benches, against the 30 minutes aimed at. Without KLU a steady run takes more than 15 CPU minutes instead of about 8, so the whole run will take longer. A start-up run takes about 25 CPU minutes and a bounce run about 13, because the step limits that keep Newton from running away set most of their time points (`doc/notes/time-step-collapse.md`).
+One whole CI run took 56 minutes of wall time on this machine (8 cores) with KLU in the converter benches, and the run of e6e759d, without KLU and with other work on the machine, took about 75 minutes, against the 30 minutes aimed at. A start-up run takes about 25 CPU minutes and a bounce run about 13, because the step limits that keep Newton from running away set most of their time points (`doc/notes/time-step-collapse.md`).
 
 ## Documents
 
