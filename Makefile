@@ -7,11 +7,15 @@ TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop startup sequenc
 
 all: typical
 
-# typical-corner benches, one table of figures
 # Print the table even when a row misses, then keep signoff's exit status.
+define simulate
+	signoff sim $(CONFIG) $(1) --out $(2); \
+	status=$$?; cat $(2)/spec/table.md || exit 1; exit $$status
+endef
+
+# typical-corner benches, one table of figures
 typical:
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical; \
-	status=$$?; cat build/typical/spec/table.md || exit 1; exit $$status
+	$(call simulate,$(TYPICAL) --corner tt --samples 0,build/typical)
 
 check: test signoff
 
@@ -23,8 +27,7 @@ signoff:
 
 # steady bench in 30 mismatch samples at tt and 3.0 V
 mismatch:
-	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=3.0 --out build/mismatch; \
-	status=$$?; cat build/mismatch/spec/table.md || exit 1; exit $$status
+	$(call simulate,steady --corner tt --samples 30 --at vdd=3.0,build/mismatch)
 
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3

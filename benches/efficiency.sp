@@ -27,13 +27,19 @@ vst stagger_in 0 1
 xb vbat vabat vlogic vlogic_bench li vout lx vref vref_ss code0 code1 code2 code3 code4 en_in stagger_in vss converter_board
 
 * load and precharge
-* Bench only: bpre holds the inductor end at 1.2 V plus the DCR drop until the supplies and the
-* bias are up, then fades out in 10 ps. The operating point at zero supply sets verr and C2.
+* Bench only: bpre holds the inductor end at vset plus the DCR drop until the supplies and the
+* bias are up, then fades out in 10 ps. The operating point at zero supply puts the compensation
+* network at the same state.
 iload vout 0 30m
-bpre li lx v = (1.2045 - v(lx))*max(0, min(1, (300n - time)/10p))
-.ic v(xb.xk.verr)={0.45 + 0.3*1.2/vdd}
+.param vset=1.2 inn0=0.6 verr0={0.45 + 0.3*1.2/vdd}
+bpre li lx v = ({vset} + 0.0045 - v(lx))*max(0, min(1, (300n - time)/10p))
+.ic v(xb.xk.verr)={verr0} v(xb.xk.inn)={inn0} v(xb.xk.xnet.n2)={inn0} v(xb.xk.xnet.n3)={vset}
+* Bench only: bhold and bforce hold verr and the amplifier input as well, because the amplifier's
+* start-up otherwise throws verr to a rail and leaves C2 off its state.
+bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (300n - time)/10p))
+bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (300n - time)/10p))
 
-.save v(vout) v(lx) v(xb.vin) v(xb.xf.nc) v(xb.saw_clk) v(vbat) v(vabat) v(vlogic) i(bpre) i(vbat) i(vabat) i(vlog)
+.save v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn) v(xb.xf.nc) v(xb.saw_clk) v(vbat) v(vabat) v(vlogic) i(bpre) i(vbat) i(vabat) i(vlog)
 
 .control
 set wr_singlescale
@@ -61,18 +67,40 @@ while bit >= 1
   end
   let bit = floor(bit/2)
 end
-alter vc0 dc = code % 2
-alter vc1 dc = floor(code/2) % 2
-alter vc2 dc = floor(code/4) % 2
-alter vc3 dc = floor(code/8) % 2
-alter vc4 dc = floor(code/16) % 2
-echo "trim_code = $&code"
+set code = $&code
+echo "trim_code = $code"
 
-* efficiency run, enabled at that code
+* find the operating point at 30 mA, enabled at that code
+* The run is read from its own operating point, because the 60 kHz zeros of the network leave a
+* tail of several microseconds after any mismatch between the precharge and that point. Keep the
+* step at 0.2 ns, as in the steady bench. At 0.3 ns Newton ran away at the sawtooth's reset latch
+* and the run stopped (doc/notes/time-step-collapse.md).
+alter vc0 dc = $code % 2
+alter vc1 dc = floor($code/2) % 2
+alter vc2 dc = floor($code/4) % 2
+alter vc3 dc = floor($code/8) % 2
+alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-* Keep the step at 0.2 ns, as in the steady bench. At 0.3 ns Newton ran away at the sawtooth's
-* reset latch and the run stopped (doc/notes/time-step-collapse.md).
-tran 0.2n 3.5u
+tran 0.2n 1.5u 0 0.2n
+meas tran verr_found avg v(xb.xk.verr) from=0.9u to=1.5u
+meas tran inn_found avg v(xb.xk.inn) from=0.9u to=1.5u
+let vset_found = 2*inn_found
+set verr_found = $&verr_found
+set inn_found = $&inn_found
+set vset_found = $&vset_found
+
+* efficiency run from it
+alterparam verr0 = $verr_found
+alterparam inn0 = $inn_found
+alterparam vset = $vset_found
+reset
+alter vc0 dc = $code % 2
+alter vc1 dc = floor($code/2) % 2
+alter vc2 dc = floor($code/4) % 2
+alter vc3 dc = floor($code/8) % 2
+alter vc4 dc = floor($code/16) % 2
+alter ven dc = 1
+tran 0.2n 2.0u 0 0.2n
 let vcap = v(vout) - v(xb.xf.nc)
 let iind = -i(bpre)
 let iload = 0*time + 30m

@@ -26,26 +26,72 @@ ven en_in 0 1
 vst stagger_in 0 1
 xb vbat vabat vlogic vlogic_bench li vout lx vref vref_ss code0 code1 code2 code3 code4 en_in stagger_in vss converter_board
 
-* load, 5 mA then a 100 ns step to 50 mA at 2 us
-iload vout 0 pwl(0 5m 2u 5m 2.1u 50m)
+* load, 5 mA then a 100 ns step to 50 mA
+.param iset=5m tstep=2.0u
+iload vout 0 pwl(0 {iset} {tstep} {iset} {tstep + 100n} 50m)
 
 * precharge
-* Bench only: bpre holds the inductor end at 1.2 V plus the DCR drop until the supplies and the
-* bias are up, so the inductor stays at the load current and the capacitor at 1.2 V, then it fades
-* out in 10 ps. The operating point at zero supply puts verr, and with it C2, at the steady level.
-bpre li lx v = (1.20075 - v(lx))*max(0, min(1, (300n - time)/10p))
-.ic v(xb.xk.verr)={0.45 + 0.3*1.2/vdd}
+* Bench only: bpre holds the inductor end at vset plus the DCR drop until the supplies, the bias
+* and the sawtooth have settled, so the inductor starts at the load current, then it fades out in
+* 10 ps. The operating point at zero supply puts the compensation network at the same state.
+.param vset=1.2 inn0=0.6 verr0={0.45 + 0.3*1.2/vdd} thold=0.9u
+bpre li lx v = ({vset} + 0.15*{iset} - v(lx))*max(0, min(1, (thold - time)/10p))
+.ic v(xb.xk.verr)={verr0} v(xb.xk.inn)={inn0} v(xb.xk.xnet.n2)={inn0} v(xb.xk.xnet.n3)={vset}
+* Bench only: bhold and bforce hold verr and the amplifier input as well, because the amplifier's
+* start-up otherwise throws verr to a rail, and the sawtooth's valley moves by about 12 mV in its
+* first 0.9 us, and either leaves C2 off its state.
+bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (thold - time)/10p))
+bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (thold - time)/10p))
 
-.save v(vout) v(lx) v(xb.vin)
-* Cap the step at 0.2 ns. At 0.3 and 0.25 ns Newton runs away in one of the sixteen runs
-* (doc/notes/time-step-collapse.md).
-.tran 0.2n 4u
+.save v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn)
 
-* figures over whole periods are taken by measure.steady from the waveform
+* Each load is read from a run that starts at its own operating point, because the 60 kHz zeros of
+* the network leave a tail of several microseconds after any mismatch between the precharge and
+* the sample's own balance. A first run at 5 mA finds verr and the amplifier input, which set the
+* precharge of the second. The second steps the load, and its verr after the step sets the third,
+* which runs at 50 mA alone. The output target is twice the amplifier input, the divider's ratio.
+* The step is capped at 0.2 ns (doc/notes/time-step-collapse.md).
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata steady.txt v(vout) v(lx) v(xb.vin)
+
+* find the 5 mA operating point
+alterparam iset = 5m
+alterparam tstep = 10u
+reset
+tran 0.2n 1.9u 0 0.2n
+meas tran verr_low avg v(xb.xk.verr) from=1.3u to=1.9u
+meas tran inn_low avg v(xb.xk.inn) from=1.3u to=1.9u
+let vset_low = 2*inn_low
+set verr_low = $&verr_low
+set inn_low = $&inn_low
+set vset_low = $&vset_low
+
+* run at 5 mA from it, then step the load
+alterparam verr0 = $verr_low
+alterparam inn0 = $inn_low
+alterparam vset = $vset_low
+alterparam tstep = 2.0u
+reset
+tran 0.2n 3.4u 0 0.2n
+wrdata steady_step.txt v(vout) v(lx) v(xb.vin)
+meas tran verr_high avg v(xb.xk.verr) from=2.8u to=3.4u
+meas tran inn_high avg v(xb.xk.inn) from=2.8u to=3.4u
+let vset_high = 2*inn_high
+set verr_high = $&verr_high
+set inn_high = $&inn_high
+set vset_high = $&vset_high
+
+* run at 50 mA from its own operating point
+alterparam iset = 50m
+alterparam tstep = 10u
+alterparam verr0 = $verr_high
+alterparam inn0 = $inn_high
+alterparam vset = $vset_high
+reset
+tran 0.2n 2.0u 0 0.2n
+wrdata steady_high.txt v(vout) v(lx) v(xb.vin)
+echo steady_verr_low_v = $verr_low
+echo steady_verr_high_v = $verr_high
 .endc
 .end

@@ -258,8 +258,11 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
        precharge is not the sample's own equilibrium.
      - high
      - Start each run at its own equilibrium, or run until the drift is below 0.5 mV/us.
-     - Not built yet (``steady_equilibrium``). ``steady`` prints ``vout_slope_mv_per_us`` beside
-       each figure.
+     - ``steady`` and ``efficiency`` at every corner. Each load is read from a run that starts
+       at the operating point that a first run found, with verr and the amplifier input held
+       until the sawtooth has settled (doc/notes/steady-start-tail.md). ``steady`` prints
+       ``vout_drift_mv_per_us`` beside each figure. At tt the drift is 0.25 to 0.84 mV/us, still
+       above 0.5, so it stays open (``steady_equilibrium``).
    * - 30
      - The five-segment figures are not set against a plain single-switch stage.
      - high

@@ -55,3 +55,15 @@ def test_reversed_input_power_fails():
     start, stop = valley_to_peak(time)
     with pytest.raises(waveform.WaveformError):
         efficiency.efficiency(time, -pin, vout, iload, vcap, iind, start, stop)
+
+
+def test_run_that_stops_before_the_window_ends_fails(tmp_path, monkeypatch):
+    time, pin, vout, iload, vcap, iind = synthetic(0.8)
+    short = time < 1.5e-6
+    lx = np.where(np.mod(time, PERIOD) < DUTY * PERIOD, 3.0, 0.0)
+    columns = [time, vout, lx, np.full_like(time, 3.0), vcap, iind, iload, pin]
+    header = "time v(vout) v(lx) v(xb.vin) vcap iind iload pin"
+    np.savetxt(tmp_path / "efficiency.txt", np.column_stack([c[short] for c in columns]), header=header, comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveformError):
+        efficiency.main()

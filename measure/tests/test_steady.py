@@ -4,29 +4,61 @@ import pytest
 from measure import steady
 
 
-def synthetic(low, high, dip):
-    time = np.linspace(0, 4e-6, 400001)
+def switching(stop):
+    time = np.linspace(0, stop, int(stop / 0.1e-9) + 1)
     lx = np.where(np.mod(time, 100e-9) < 40e-9, 3.0, 0.0)
-    vout = np.where(time < 2e-6, low, high)
-    after = (time >= 2e-6) & (time < 3e-6)
-    vout = vout - np.where(after, dip * np.sin(np.pi * (time - 2e-6) / 1e-6), 0.0)
+    return time, lx
+
+
+def step_run(low, slope, dip):
+    time, lx = switching(3.4e-6)
+    vout = low + slope * (time - 1.65e-6)
+    after = (time >= 2.0e-6) & (time < 3.0e-6)
+    vout = vout - np.where(after, dip * np.sin(np.pi * (time - 2.0e-6) / 1e-6), 0.0)
     return time, vout, lx
 
 
-def test_known_levels_and_undershoot():
-    result = steady.figures(*synthetic(1.200, 1.195, 0.020), 1.5)
-    assert result["vout_low_v"] == pytest.approx(1.200, abs=1e-4)
-    assert result["vout_high_v"] == pytest.approx(1.195, abs=1e-4)
-    assert result["undershoot_mv"] == pytest.approx(25.0, abs=0.2)
+def high_run(high, slope):
+    time, lx = switching(2.0e-6)
+    return time, high + slope * (time - 1.65e-6), lx
+
+
+def test_known_levels_drifts_and_undershoot():
+    result = steady.figures(step_run(1.200, 2e3, 0.020), high_run(1.190, -1e3), 1.5)
+    assert result["vout_low_v"] == pytest.approx(1.200, abs=2e-5)
+    assert result["vout_high_v"] == pytest.approx(1.190, abs=2e-5)
+    assert result["drift_low_mv_per_us"] == pytest.approx(2.0, abs=0.05)
+    assert result["drift_high_mv_per_us"] == pytest.approx(-1.0, abs=0.05)
+    assert result["undershoot_mv"] == pytest.approx(20.0 - 0.85 * 2, abs=0.3)
     assert result["fsw_mhz"] == pytest.approx(10.0, rel=1e-3)
 
 
+def test_runs_are_not_swapped():
+    result = steady.figures(step_run(1.190, 0, 0.010), high_run(1.210, 0), 1.5)
+    assert result["vout_low_v"] == pytest.approx(1.190, abs=2e-5)
+    assert result["vout_high_v"] == pytest.approx(1.210, abs=2e-5)
+
+
 def test_overshoot_is_not_undershoot():
-    result = steady.figures(*synthetic(1.200, 1.200, -0.020), 1.5)
+    result = steady.figures(step_run(1.200, 0, -0.020), high_run(1.200, 0), 1.5)
     assert result["undershoot_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_step_run_cut_short_fails():
+    time, vout, lx = step_run(1.200, 0, 0.020)
+    short = time < 1.9e-6
+    with pytest.raises(steady.waveform.WaveformError):
+        steady.figures((time[short], vout[short], lx[short]), high_run(1.2, 0), 1.5)
 
 
 def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(steady.waveform.WaveformError):
         steady.main()
+
+
+def test_high_run_cut_short_fails():
+    time, vout, lx = high_run(1.200, 0)
+    short = time < 1.7e-6
+    with pytest.raises(steady.waveform.WaveformError):
+        steady.figures(step_run(1.2, 0, 0.020), (time[short], vout[short], lx[short]), 1.5)
