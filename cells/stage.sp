@@ -164,16 +164,19 @@ xcf vrf2 vss cap_cmim w=37u l=37u
 
 * OTA, PMOS inputs for the 0.6 V reference
 xta tail pb vin vin sg13_hv_pmos w=8u l=1u ng=2
-xpa na vrf2 tail tail sg13_hv_pmos w=8u l=1u
-xpb amp rtop tail tail sg13_hv_pmos w=8u l=1u
+xpa na vrf2 tail vin sg13_hv_pmos w=8u l=1u
+xpb amp rtop tail vin sg13_hv_pmos w=8u l=1u
 * long pair, a few mV of offset is under 1 % of vref
+* The wells sit on vin, not on the tail. The body effect lifts the tail by about 0.4 V,
+* so the output can reach the follower's gate, vref plus an NMOS threshold with body effect.
 xna na na vss vss sg13_hv_nmos w=2u l=1u
 xnb amp na vss vss sg13_hv_nmos w=2u l=1u
 xcc amp vss cap_cmim w=20u l=20u
 * 0.6 pF, dominant pole
 
 * follower and resistor, vref over 30 kohm
-xnf dm amp rtop vss sg13_hv_nmos w=8u l=1u
+xnf dm amp rtop vss sg13_hv_nmos w=40u l=1u ng=5
+* wide, to keep its gate low
 xr1 rtop r1 vss rppd w=1u l=57.5u b=0
 xr2 r1 vss vss rppd w=1u l=57.5u b=0
 * two units of 15 kohm, 20 uA at 0.6 V
