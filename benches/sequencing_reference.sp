@@ -20,6 +20,8 @@ xst_buf stagger vlogic vlogic 0 sg13g2_buf_1
 
 * pwm at 10 MHz from 0.5 us, from a source that follows vin
 * The width is 1.2 V / vdd of the period, so the output stays near 1.2 V.
+* With vref or avin at 0 the sinks carry no current, and each high-side segment turns on
+* through its full drive at the end of the turn-on clamp time, so every PWM pulse still switches.
 vpwm_unit pwm_unit 0 pulse(0 1 500n 1n 1n {120n/vdd-1n} 100n)
 bpwm pwm_src 0 v=v(vbat)*v(pwm_unit)
 rpwm pwm_src pwm 200
