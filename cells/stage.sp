@@ -174,17 +174,19 @@ xnb amp na vss vss sg13_hv_nmos w=2u l=1u
 xcc amp vss cap_cmim w=20u l=20u
 * 0.6 pF, dominant pole
 
-* follower and resistor, vref over 30 kohm
+* follower and resistor, vref over 36 kohm
 xnf dm amp rtop vss sg13_hv_nmos w=40u l=1u ng=5
 * wide, to keep its gate low
-xr1 rtop r1 vss rppd w=1u l=57.5u b=0
-xr2 r1 vss vss rppd w=1u l=57.5u b=0
-* two units of 15 kohm, 20 uA at 0.6 V
+xr1 rtop r1 vss rppd w=1u l=69u b=0
+xr2 r1 vss vss rppd w=1u l=69u b=0
+* two units of 18 kohm, 16.6 uA at 0.6 V
 
 * mirror into the sink reference
 xpm dm dm vin vin sg13_hv_pmos w=8u l=2u
 xpc vbn dm vin vin sg13_hv_pmos w=40u l=2u ng=5
-* 1:5, 100 uA, L = 2u against the drain-voltage difference
+* 1:5, 83 uA, L = 2u against the drain-voltage difference
+* The sinks and the bounce figures were set with 83 uA from this reference, so the
+* resistor keeps that current now that the loop holds vref across it.
 xb4 vbn vbn vss vss sg13_hv_nmos w=10u l=0.45u
 * one 10 um finger, as the sinks are made of, so the ratio holds within about 1 % over corners
 xcb vbn vss cap_cmim w=80u l=80u
