@@ -1,7 +1,7 @@
 # Kolpa
 
 CONFIG := signoff/kolpa.toml
-TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop startup sequencing driver
+TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
 .PHONY: all typical check test signoff mismatch plots clean
 

@@ -108,7 +108,7 @@ xdn2 dn1 hsdb gate vin sg13_hv_pmos w=200u l=0.4u ng=20
 xsn1 gate hsb sn1 vss sg13_hv_nmos w=80u l=0.45u ng=8
 xsn2 sn1 hsdn sn vss sg13_hv_nmos w=80u l=0.45u ng=8
 xsn3 sn vbn vss vss sg13_hv_nmos w=170u l=0.45u ng=17
-* 17 fingers of the reference diode, 1.7 mA, so the switch carries about a
+* 17 fingers of the reference diode, 1.4 mA, so the switch carries about a
 * fifth of the 34 mA rising edge at tt
 
 * turn-off clamp, replica and sink
@@ -119,7 +119,7 @@ xdf2 df1 hsrn gate vin sg13_hv_pmos w=100u l=0.4u ng=10
 xsf1 gate hold sf1 vss sg13_hv_nmos w=40u l=0.45u ng=4
 xsf2 sf1 hsrb sf vss sg13_hv_nmos w=40u l=0.45u ng=4
 xsf3 sf vbn vss vss sg13_hv_nmos w=100u l=0.45u ng=10
-* ten fingers, 1 mA, so the switch carries a little over a fifth of the 66 mA
+* ten fingers, 0.83 mA, so the switch carries a little over a fifth of the 66 mA
 * falling edge at tt and lx stays up until the first release
 
 * wire loads
