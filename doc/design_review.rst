@@ -368,7 +368,10 @@ review itself. The figures in the last column come from the runs named there.
      - Without avin or vref the clamps carry no current and the segments switch hard.
      - low
      - The controller of the architecture holds en low through its 20 us wait after reset.
-     - Not run yet with avin or vref absent (``sequencing_reference``).
+     - ``reference_absent_dead_time`` at every corner (bench ``sequencing_reference``): with vref
+       or avin at 0 every pulse still switches, through full drive at the end of the clamp time,
+       the shortest dead time is 1.18 / 1.78 / 1.17 ns at tt / ss_cold / ff_hot and no overlap of
+       the switches was seen.
    * - 45
      - The OTA's input pair couples the vin bounce into the vref pin, which the sawtooth shares. In
        the first CI run of the rework, the steady run at ff_hot and 3.3 V and the efficiency run at
@@ -385,3 +388,12 @@ review itself. The figures in the last column come from the runs named there.
        first node that ngspice checks (doc/notes/time-step-collapse.md). The efficiency run now
        steps at 0.2 ns and the sequencing run at 0.25 ns, and the CI decks of a0a3774 with those
        steps reached their end at every corner.
+   * - 46
+     - The clamp reference's amplifier had no headroom. With the input pair's wells on its tail,
+       the feedback device ran in triode, the loop gain at 10 Hz was -9.5 to -13.8 dB, and the
+       sink current was set by the gap of two thresholds (83 uA at tt instead of 100 uA).
+     - high
+     - Pair wells on vin, a 40 um follower, and 36 kohm, which keeps the 83 uA that the sinks
+       and the bounce figures were set with (doc/notes/clamp-reference-headroom.md).
+     - ``clamp_reference_phase_margin`` and ``clamp_reference_startup`` at every corner; the
+       loop bench fails when rtop misses vref by 30 mV.
