@@ -39,7 +39,8 @@ def test_clean_sweep():
     assert figures["high_on_ns_w10"] == pytest.approx(10.0, abs=0.02)
     assert figures["lx_high_ns_w10"] == pytest.approx(10.0, abs=0.02)
     assert figures["pwm_ns_w99p5"] == pytest.approx(99.5, abs=0.02)
-    assert figures["low_segments_w99p5"] == 5
+    assert figures["low_segments_w99p5"] == 0
+    assert figures["low_segments_w90"] == 5
 
 
 def test_shorter_edge_wins():
