@@ -1,0 +1,61 @@
+"""Crossover and phase margin from the injection runs of one folder."""
+
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure import waveform
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_run(path):
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            found = FIGURE.match(line.strip())
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+    for name in ("injection_khz", "loop_gain_db", "phase_margin_deg"):
+        if name not in figures:
+            raise waveform.WaveformError(f"{path}: no {name}")
+    return figures
+
+
+def crossover(points):
+    """Interpolate 0 dB between the last pair of frequencies that brackets it, log frequency."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise waveform.WaveformError(f"{len(points)} injection frequencies, two or more are needed")
+    found = None
+    for (f0, g0, p0), (f1, g1, p1) in zip(points[:-1], points[1:]):
+        if g0 >= 0 > g1:
+            share = g0 / (g0 - g1)
+            frequency = 10 ** (np.log10(f0) + share * (np.log10(f1) - np.log10(f0)))
+            found = (frequency, p0 + share * (p1 - p0))
+    if found is None:
+        raise waveform.WaveformError("the loop gain does not fall through 0 dB between the injection frequencies")
+    return found
+
+
+def main(folder):
+    runs = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*", "post.log"))):
+        corner = os.path.basename(os.path.dirname(path)).split("_finj_")[0]
+        figures = read_run(path)
+        runs.setdefault(corner, []).append(
+            (figures["injection_khz"], figures["loop_gain_db"], figures["phase_margin_deg"]))
+    if not runs:
+        raise waveform.WaveformError(f"{folder}: no injection runs")
+    for corner, points in sorted(runs.items()):
+        print(f"checking {corner}, {len(points)} frequencies")
+        frequency, margin = crossover(points)
+        print(f"{corner}.crossover_khz = {frequency:.0f}")
+        print(f"{corner}.phase_margin_deg = {margin:.1f}")
+
+
+if __name__ == "__main__":
+    waveform.run(lambda: main(sys.argv[1]))
