@@ -65,8 +65,9 @@ bpre li lx v = (1.2 + 0.15*{iout} - v(lx))*max(0, min(1, (300n - time)/10p))
 .ic v(xb.xk.verr)={0.45 + 0.3*1.2/vdd}
 
 .save v(vout) v(sense) v(lx) v(xb.xk.verr)
-* Cap the step at 0.2 ns as in the steady bench (doc/notes/time-step-collapse.md).
-.tran 0.2n 6u
+* Cap the step at 0.15 ns. Two runs at 0.2 ns stopped with a time step too small near 4.4 and
+* 5.3 us (doc/notes/time-step-collapse.md).
+.tran 0.15n 6u
 
 * tone, over whole injection periods, taken by measure.loop_injection
 .control
