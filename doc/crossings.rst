@@ -204,3 +204,25 @@ The tap delay is set by 5 kohm of rppd into 40 fF of cap_cmim followed by two hv
 dead-time delay by the same kind of RC after ``xh_go`` and ``xl_go``. The sign-off corners pair the
 slow transistors with the cold, where they are quicker, and the fast transistors with the heat, where
 they are slower. The two crossings remove that relief, and the tap chain has no margin left for it.
+
+Converter loop gain by injection
+--------------------------------
+
+The testbench ``loop_injection`` runs the whole converter on transistors, on the board model, at
+30 mA and trim code 16, from a precharged output as the steady testbench does. A 2 mV sine source
+in series with the sense line (between the output capacitor node ``vout`` and the ``fb`` pin, node
+``sense``) starts at 0.4 us. The sense line drives the divider and C3, kilohms at 1 MHz, against
+milliohms at the output, so the voltage ratio alone gives the loop gain, T = -V(vout)/V(sense).
+``measure.loop_injection`` takes both voltages over the last whole injection periods inside the last
+4 us of the 6 us run (from 2 us on), fits an offset, a drift and the tone together with a Hann weight,
+and prints the gain, the phase and the phase margin (180 degrees plus the phase of T).
+``measure.loop_crossover`` then interpolates the crossover and the margin between the two
+frequencies that bracket 0 dB, in log frequency. Run::
+
+    signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3 --at finj=1e6,1.5e6,2e6 -j 1 --out build/crossings/injection_ss
+    signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6,0.75e6,1e6 -j 1 --out build/crossings/injection_ff
+    python3 -m measure.loop_crossover build/crossings/injection_0p2 build/crossings/injection_ss build/crossings/injection_ff
+
+The 2 mV amplitude keeps ``verr`` within about 70 mV of its operating point near the crossover, well
+inside the 0.3 V ramp, and the printed low and high ``verr`` show it. The run also prints the mean
+output and its drift over the window, so you can see that the converter has settled.

@@ -1,4 +1,4 @@
-"""Crossover and phase margin from the injection runs of one folder."""
+"""Crossover and phase margin from the injection runs in one or more run folders."""
 
 import glob
 import os
@@ -41,15 +41,18 @@ def crossover(points):
     return found
 
 
-def main(folder):
+def main(folders):
     runs = {}
-    for path in sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*", "post.log"))):
+    paths = []
+    for folder in folders:
+        paths += sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*", "post.log")))
+    for path in paths:
         corner = os.path.basename(os.path.dirname(path)).split("_finj_")[0]
         figures = read_run(path)
         runs.setdefault(corner, []).append(
             (figures["injection_khz"], figures["loop_gain_db"], figures["phase_margin_deg"]))
     if not runs:
-        raise waveform.WaveformError(f"{folder}: no injection runs")
+        raise waveform.WaveformError(f"{' '.join(folders)}: no injection runs")
     for corner, points in sorted(runs.items()):
         print(f"checking {corner}, {len(points)} frequencies")
         frequency, margin = crossover(points)
@@ -58,4 +61,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    waveform.run(lambda: main(sys.argv[1]))
+    waveform.run(lambda: main(sys.argv[1:]))
