@@ -43,14 +43,18 @@ def crossover(points):
 
 def main(folders):
     runs = {}
-    paths = []
     for folder in folders:
-        paths += sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*", "post.log")))
-    for path in paths:
-        corner = os.path.basename(os.path.dirname(path)).split("_finj_")[0]
-        figures = read_run(path)
-        runs.setdefault(corner, []).append(
-            (figures["injection_khz"], figures["loop_gain_db"], figures["phase_margin_deg"]))
+        for run in sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*"))):
+            # a run whose post script was started by hand leaves post_by_hand.log
+            logs = [os.path.join(run, name) for name in ("post.log", "post_by_hand.log")]
+            logs = [log for log in logs if os.path.isfile(log)]
+            if not logs:
+                print(f"skipping {run}, it printed no figures")
+                continue
+            corner = os.path.basename(run).split("_finj_")[0]
+            figures = read_run(logs[0])
+            runs.setdefault(corner, []).append(
+                (figures["injection_khz"], figures["loop_gain_db"], figures["phase_margin_deg"]))
     if not runs:
         raise waveform.WaveformError(f"{' '.join(folders)}: no injection runs")
     for corner, points in sorted(runs.items()):
