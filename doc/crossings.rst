@@ -226,3 +226,383 @@ frequencies that bracket 0 dB, in log frequency. Run::
 The 2 mV amplitude keeps ``verr`` within about 70 mV of its operating point near the crossover, well
 inside the 0.3 V ramp, and the printed low and high ``verr`` show it. The run also prints the mean
 output and its drift over the window, so you can see that the converter has settled.
+
+.. list-table:: Loop gain by injection, 30 mA (schematic)
+   :header-rows: 1
+
+   * - Case
+     - Injection (kHz)
+     - Gain (dB)
+     - Phase of T (deg)
+     - Margin (deg)
+     - verr tone (mV)
+     - verr low / high (V)
+     - Output mean (V), drift (mV/us)
+     - Step cap, commit
+   * - ss_cold_3v3
+     - 500
+     - 4.52
+     - -72.1
+     - 107.9
+     - 10.3
+     - 0.503 / 0.631
+     - 1.1954, 0.12
+     - 0.2 ns, d61aef0
+   * - ss_cold_3v3
+     - 750
+     - 2.74
+     - -85.9
+     - 94.1
+     - 20.7
+     - 0.497 / 0.641
+     - 1.1957, 0.33
+     - 0.2 ns, d61aef0
+   * - ss_cold_3v3
+     - 1000
+     - 0.83
+     - -100.5
+     - 79.5
+     - 34.8
+     - 0.484 / 0.656
+     - 1.1958, -0.01
+     - 0.15 ns, c6598ac
+   * - ss_cold_3v3
+     - 1500
+     - -2.36
+     - -132.2
+     - 47.8
+     - 87.3
+     - 0.426 / 0.707
+     - 1.1953, 0.35
+     - 0.15 ns, c6598ac
+   * - ff_hot_2v4
+     - 500
+     - FF500_GAIN
+     - FF500_PHASE
+     - FF500_MARGIN
+     - FF500_VERR
+     - FF500_RANGE
+     - FF500_OUT
+     - 0.15 ns, c6598ac
+   * - ff_hot_2v4
+     - 750
+     - -2.09
+     - -84.6
+     - 95.5
+     - 18.9
+     - 0.559 / 0.689
+     - 1.1907, 0.94
+     - 0.15 ns, c6598ac
+
+.. list-table:: Crossover and margin, interpolated by measure.loop_crossover (schematic)
+   :header-rows: 1
+
+   * - Case
+     - Crossover (kHz)
+     - Phase margin (deg)
+     - Between (kHz)
+   * - ss_cold_3v3
+     - SS_CROSS
+     - SS_MARGIN
+     - 1000 and 1500
+   * - ff_hot_2v4
+     - FF_CROSS
+     - FF_MARGIN
+     - 500 and 750
+
+The specification gives no limit for the converter's own loop, and the sign-off rows
+``loop_crossover`` and ``loop_phase_margin`` are printed from the model, which is not built yet.
+The architecture's hand calculation expects the crossover to spread from 0.6 MHz (fast, 2.4 V) to
+1.3 MHz (slow, 3.3 V), and the margin to fall to about 28 degrees in the worst case (slow passives,
+3.3 V, 40 ns of comparator and driver delay). The transistors keep far more margin than that at
+ss_cold_3v3. The ``ea_loop`` testbench gives 96.6 to 102.1 degrees at the crossings and 100.0 at tt,
+but that is the amplifier's own loop, closed by the type-3 network with an averaged modulator, and
+its unity gain lies at 4 to 6 MHz. The converter's loop adds the output filter's double pole and the
+delay of the comparator, the driver and the stage, so its margin is lower and its crossover a
+decade lower.
+
+Note these limits of the measurement:
+
+- At 1.5 MHz the ``verr`` tone reaches 87 mV, and with the switching ripple ``verr`` dips to 0.426 V,
+  below the sawtooth valley (0.437 V in the sign-off start-up run at ss_cold). The modulator may then
+  skip part of a pulse, so that point is at the edge of small-signal operation. A run at 1 mV was not
+  made.
+- The phase falls by 32 degrees between 1.0 and 1.5 MHz at ss_cold_3v3, so the interpolated margin
+  carries a few degrees of uncertainty.
+- The output still drifts by 0.94 mV/us at ff_hot_2v4 in the 750 kHz run. The fit removes a straight
+  drift, but a settling tail that is not straight over the window remains in the figure.
+
+Driver against the PWM pulse width
+----------------------------------
+
+The testbench ``pulse_sweep`` is the driver testbench with one five-segment copy of the driver and
+the stage, 30 mA drawn out of lx, and a PWM input that carries a new width in every 100 ns period:
+0.5, 0.75, 1, 1.5, 2, 3, 5, 10, 50, 90, 95, 97, 98, 99, 99.25 and 99.5 ns, then a 50 ns pulse that
+closes the last 0.5 ns gap. A width is taken at vdd/2 between 0.5 ns edges, through the bench's 200 ohm
+source. ``measure.pulse_sweep`` counts a high-side segment as on while its gate is more than 0.6 V
+below vin and a low-side segment while its gate is above 0.6 V, the thresholds of the dead-time rows.
+For each width it prints how many segments of each switch turned on, how long each switch was on, and
+how long lx stayed above vdd/2. It also prints the total time that both switches were on together and
+the shortest dead time over every edge, negative where they overlapped. Run::
+
+    signoff sim signoff/crossings.toml pulse_sweep --corner ss_hot_2v4,ff_cold_3v3 -j 1 --out build/crossings/pulse_sweep
+
+This ran on commit c6598ac. The row ``pulse_sweep_dead_time`` copies the limit of the sign-off row
+``sequencing_dead_time`` (at least 0.7 ns).
+
+.. list-table:: Sweep summary (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_2v4
+     - ff_cold_3v3
+   * - Shortest dead time over the sweep (ns)
+     - at least 0.7
+     - 2.40
+     - -0.53 (missed, overlap)
+   * - Both switches on together, whole sweep (ns)
+     -
+     - 0
+     - 0.53
+   * - Widths with only some of the five segments switching
+     -
+     - 0
+     - 0
+   * - Longest PWM pulse swallowed whole by the high side (ns)
+     -
+     - 5
+     - 3
+   * - Shortest PWM pulse that takes lx above vdd/2 (ns)
+     -
+     - 50
+     - 5 (0.07 ns above vdd/2)
+   * - Longest low gap swallowed whole by the low side (ns)
+     -
+     - 10
+     - 5
+
+For each width, the high-side columns give the number of segments that turned on inside the 100 ns
+period, the time that any of them was on and the time that lx spent above vdd/2. The low-side columns
+give the segments that turned on between the end of this pulse and the end of the next, and the time
+that the low side was on in that window. A count of 5 with the low side on for the whole window means
+that it turned off at the pulse and straight back on, because the high side swallowed the pulse. A
+high-side on-time of 100 ns with no segment counted means that the high side stayed on through the gap.
+
+.. list-table:: Each width (schematic)
+   :header-rows: 1
+
+   * - Width (ns)
+     - ss_hot_2v4 high: segments, on (ns), lx high (ns)
+     - ss_hot_2v4 low after: segments, on (ns)
+     - ff_cold_3v3 high: segments, on (ns), lx high (ns)
+     - ff_cold_3v3 low after: segments, on (ns)
+   * - 0.5
+     - 0, 0.00, 0.00
+     - 0, 100.30
+     - 0, 0.00, 0.00
+     - 0, 100.30
+   * - 0.75
+     - 0, 0.00, 0.00
+     - 0, 100.30
+     - 0, 0.00, 0.00
+     - 5, 100.30
+   * - 1
+     - 0, 0.00, 0.00
+     - 0, 100.50
+     - 0, 0.00, 0.00
+     - 5, 100.50
+   * - 1.5
+     - 0, 0.00, 0.00
+     - 5, 100.50
+     - 0, 0.00, 0.00
+     - 5, 100.50
+   * - 2
+     - 0, 0.00, 0.00
+     - 5, 101.00
+     - 0, 0.00, 0.00
+     - 5, 100.90
+   * - 3
+     - 0, 0.00, 0.00
+     - 5, 102.00
+     - 0, 0.00, 0.00
+     - 5, 98.98
+   * - 5
+     - 0, 0.00, 0.00
+     - 5, 99.50
+     - 5, 5.02, 0.07
+     - 5, 94.24
+   * - 10
+     - 5, 9.87, 0.00
+     - 5, 84.49
+     - 5, 10.44, 7.05
+     - 5, 87.27
+   * - 50
+     - 5, 50.09, 42.80
+     - 5, 44.25
+     - 5, 50.45, 47.10
+     - 5, 47.26
+   * - 90
+     - 5, 90.12, 82.80
+     - 0, 0.00
+     - 5, 90.45, 87.10
+     - 5, 7.25
+   * - 95
+     - 5, 96.81, 92.13
+     - 0, 0.00
+     - 5, 95.45, 92.06
+     - 0, 0.00
+   * - 97
+     - 5, 100.00, 96.89
+     - 0, 0.00
+     - 5, 98.48, 95.80
+     - 0, 0.00
+   * - 98
+     - 0, 100.00, 100.00
+     - 0, 0.00
+     - 5, 100.00, 98.53
+     - 0, 0.00
+   * - 99
+     - 0, 100.00, 100.00
+     - 0, 0.00
+     - 5, 100.00, 100.00
+     - 0, 0.00
+   * - 99.2
+     - 0, 100.00, 100.00
+     - 0, 0.00
+     - 0, 100.00, 100.00
+     - 0, 0.00
+   * - 99.5
+     - 0, 100.00, 100.00
+     - 0, 0.00
+     - 0, 100.00, 100.00
+     - 0, 0.00
+
+Short pulses are either passed to all five segments or swallowed by all five, at both cases, and no
+segment switched alone. lx follows the high side, late by the time that the clamped segments need to
+take the 30 mA. At ss_hot_2v4 a 10 ns pulse turns on all five high-side segments for 9.87 ns, but
+their gates only reach 1.27 V (1.13 V below vin) and lx stays on the low-side body diode at -0.82 V, so
+the shortest pulse that moves lx lies between 10 and 50 ns there. Low gaps of 10 ns and shorter are
+swallowed at ss_hot_2v4, and lx then sits on the body diode for the gap.
+
+The driver misses at ff_cold_3v3 with a 5 ns pulse. The high-side gates cross their threshold one tap
+after another from 804.39 ns, but pwm falls at 805.3 ns, before the last tap (``gp5`` crosses at
+806.04 ns), so every segment turns off from its clamp level. ``gp5`` sits between 2.29 and 2.48 V (0.8 to 1.0 V
+below vin) from 806.3 to 809.2 ns. The low-side gate ``gn1`` rises through 0.6 V at 808.89 ns, and ``gp5`` only
+rises above vin - 0.6 V at 809.41 ns, so the two switches overlap for 0.53 ns by the thresholds of the
+dead-time rows. lx climbs from -0.44 to -0.07 V while the low side turns on. The low-side start waits
+for the high-side sense (``xsp_p``, ``xsp_n`` on ``gp5``), which reads the segment as off once ``gp5``
+is within about 1 V of vin, and at this corner the turn-off clamp level lies on that side of the trip.
+A full-length pulse at the same corner gives 1.02 ns of falling dead time (driver testbench), because
+the gate then leaves the clamp level at once. The sweep saved no currents, so the overlap current was
+not measured.
+
+Ground bounce against dead time
+-------------------------------
+
+The bounce testbench was run at tt with a patched copy of the driver, to see how the bounce ratio
+depends on the dead time. The copy lives in the run folder (a copy of ``cells/`` with ``driver.sp``
+changed), and the configuration's ``cells`` variable points the cell library at it::
+
+    signoff sim signoff/crossings.toml driver --corner tt -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/driver_dead_long2
+    signoff sim signoff/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/bounce_dead_long
+
+The product's driver is unchanged. Each dead time below is the driver testbench's figure at tt with the
+same patched cell, and the unpatched figures are those of the sign-off run of e6e759d, whose driver,
+stage and bounce testbench are unchanged since.
+
+The long case lengthens the delay resistors after ``xh_go`` and ``xl_go`` (``xh_dr`` from 8 to 85 um,
+``xl_dr`` from 8 to 100 um, rppd 0.5 um wide). A dead time of about 0.7 ns could not be reached
+without an overlap. The delay RC is only a small part of the dead time, so even a one-square resistor
+shortens it by 0.07 ns. The rest comes from the gate-sense inverters and the gates between them and the
+switches. Moving the low-side sense (``xsn``) to trip early gains another 0.3 ns on the rising edge.
+On the falling edge every change to the high-side sense (``xsp``) beyond a 1.5 times wider NMOS made
+the sense trip while the high-side gate still sat at its clamp level, so both switches conducted. The
+short case is therefore the shortest dead time without an overlap that was found.
+
+.. list-table:: Driver patches tried at tt (driver testbench, schematic)
+   :header-rows: 1
+
+   * - Patch to the copy of the driver
+     - Dead time, rising / falling (ns)
+     - Used
+   * - none
+     - 1.74 / 1.44
+     - sign-off run
+   * - ``xh_dr`` and ``xl_dr`` 0.5 um long
+     - 1.68 / 1.38
+     -
+   * - as above, ``xsn_n`` 1.2/0.45 um, ``xsn_p`` 8/0.4 um
+     - 1.37 / 1.38
+     -
+   * - as above, ``xsp_n`` 0.6/0.8 um
+     - 1.36 / 1.25
+     - short case
+   * - RC 0.5 um, ``xsn`` as in the short case, ``xsp_n`` 1.3/0.45 um
+     - 1.37 / -0.82 (overlap)
+     -
+   * - RC 0.5 um, ``xsn_n`` 2/0.45 um, ``xsn_p`` 4/0.4 um, ``xsp_p`` 4/0.4 um, ``xsp_n`` 2/0.45 um
+     - 1.40 / -1.40 (overlap)
+     -
+   * - RC 0.5 um, ``xsn`` as in the short case, ``xsp_p`` 2/0.4 um, ``xsp_n`` 4/0.45 um
+     - 1.37 / -1.46 (overlap)
+     -
+   * - ``xh_dr`` and ``xl_dr`` 50 um long
+     - 2.43 / 2.17
+     -
+   * - ``xh_dr`` 85 um, ``xl_dr`` 100 um long
+     - 3.03 / 3.08
+     - long case
+
+.. list-table:: Bounce at tt, 50 mA unless marked (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Short case
+     - Unpatched (sign-off run of e6e759d)
+     - Long case
+   * - Dead time, rising / falling edge (ns)
+     - 0.7 to 3
+     - 1.36 / 1.25
+     - 1.74 / 1.44
+     - 3.03 / 3.08
+   * - Bounce ratio, worse edge (%)
+     - at most 70
+     - 58.0
+     - 54.1
+     - 51.1
+   * - Bounce ratio, rising / falling edge (%)
+     - rising at most 70
+     - 44.7 / 58.0
+     - 40.7 / 54.1
+     - 31.0 / 51.1
+   * - Die ground, five-segment mode, rising / falling (mV)
+     -
+     - 64.0 / 137.1
+     - 60.9 / 134.4
+     - 44.7 / 120.7
+   * - Die ground, single-segment mode, rising / falling (mV)
+     -
+     - 143.2 / 236.4
+     - 149.5 / 248.4
+     - 144.2 / 236.1
+   * - Bounce ratio at no load, rising / falling (%)
+     -
+     - 73.3 / 94.7
+     - 64.2 / 71.0
+     - 37.1 / 47.2
+   * - Pulse widening found by the testbench, five / single-segment, 50 mA (ns)
+     -
+     - 9.61 / 7.20
+     -
+     - 12.32 / 9.63
+
+The short case ran on commit c6598ac and the long case on 70cba99, with the same testbench and
+configuration. Both meet the bounce rows. A longer dead time lowers the bounce in five-segment mode,
+mostly on the rising edge (60.9 to 44.7 mV), while single-segment mode barely moves, so the ratio
+improves from 54.1 to 51.1 %. A shorter one raises it to 58.0 %. At no load the short case gives 94.7 %
+on the falling edge, because the die ground of single-segment mode falls from 248 to 77 mV there and
+five-segment mode does not. No-load ratios have no row. The testbench widens the pulse to hold the
+inductor at the load current, and the long dead time needs 2.7 ns more of it, because lx spends the
+dead time at a diode drop below ground.
