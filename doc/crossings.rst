@@ -324,7 +324,7 @@ decade lower.
 Note these limits of the measurement:
 
 - At 1.5 MHz the ``verr`` tone reaches 87 mV, and with the switching ripple ``verr`` dips to 0.426 V,
-  below the sawtooth valley (0.437 V in the sign-off start-up run at ss_cold). The modulator may then
+  below the sawtooth valley (0.437 V at ss_cold and 2.4 V in the sign-off start-up run). The modulator may then
   skip part of a pulse, so that point is at the edge of small-signal operation. A run at 1 mV was not
   made.
 - The phase falls by 32 degrees between 1.0 and 1.5 MHz at ss_cold_3v3, so the interpolated margin
@@ -606,3 +606,35 @@ on the falling edge, because the die ground of single-segment mode falls from 24
 five-segment mode does not. No-load ratios have no row. The testbench widens the pulse to hold the
 inductor at the load current, and the long dead time needs 2.7 ns more of it, because lx spends the
 dead time at a diode drop below ground.
+
+Failed and skipped runs
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What happened
+   * - ``loop_injection`` at ss_cold_3v3, 1000 and 1500 kHz, step cap 0.2 ns, commit d61aef0
+     - Stopped at 4.378 us and 5.286 us with ``doAnalyses: TRAN: Timestep too small; time =
+       4.37755e-06, timestep = 2.5e-22: trouble with node "vref"`` (the second at 5.28558e-06). This is
+       the Newton run-away that the step caps of the converter testbenches hold off. Both frequencies
+       ran to their end with a 0.15 ns cap, and the 500 and 750 kHz runs at 0.2 ns are kept.
+   * - The rest of that command (ss_cold_3v3 at 2000 kHz, ff_hot_2v4 at 500 kHz)
+     - The command ended after the two stops while these runs had only reached their operating point,
+       and it printed nothing. The cause was not found. They were not repeated at 0.2 ns.
+   * - ``loop_injection`` at ff_hot_2v4, 500 kHz, commit c6598ac (``build/crossings/injection_ff``)
+     - The transient reached its end, but the command was stopped to drop its third frequency while
+       ngspice was still writing the waveform, which ends at row 17195. The run was repeated in
+       ``build/crossings/injection_ff3``.
+   * - Figures of the 0.15 ns injection runs
+     - The commands were stopped after the runs needed, to free cores, so signoff did not run the post
+       script for every run. Where ``post.log`` is missing, the same command was run by hand in the
+       run folder (``SIGNOFF_DIR=<run folder> SIGNOFF_FINJ=<Hz> python3 -m measure.loop_injection``,
+       kept as ``post_by_hand.log``).
+   * - ``loop_injection`` at ss_cold_3v3 2000 kHz and ff_hot_2v4 1000 kHz
+     - Not run, to keep within the cores and time of these runs. Both crossovers are bracketed without
+       them.
+   * - ``startup`` at the crossings
+     - Not run. A run takes about 25 CPU minutes, so the six crossings did not fit beside the other
+       runs. The bias and the sawtooth start-up at the crossings are therefore not shown.
