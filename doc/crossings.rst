@@ -217,15 +217,21 @@ milliohms at the output, so the voltage ratio alone gives the loop gain, T = -V(
 4 us of the 6 us run (from 2 us on), fits an offset, a drift and the tone together with a Hann weight,
 and prints the gain, the phase and the phase margin (180 degrees plus the phase of T).
 ``measure.loop_crossover`` then interpolates the crossover and the margin between the two
-frequencies that bracket 0 dB, in log frequency. Run::
+frequencies that bracket 0 dB, in log frequency. The runs were made by these commands, the first
+one before the step cap of the testbench was lowered from 0.2 to 0.15 ns (see the failed runs
+below)::
 
+    signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3,ff_hot_2v4 \
+        --at finj=0.5e6,0.75e6,1e6,1.5e6,2e6 -j 2 --out build/crossings/injection_0p2
     signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3 --at finj=1e6,1.5e6,2e6 -j 1 --out build/crossings/injection_ss
     signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6,0.75e6,1e6 -j 1 --out build/crossings/injection_ff
-    python3 -m measure.loop_crossover build/crossings/injection_0p2 build/crossings/injection_ss build/crossings/injection_ff
+    signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6 -j 1 --out build/crossings/injection_ff3
+    python3 -m measure.loop_crossover build/crossings/injection_0p2 build/crossings/injection_ss \
+        build/crossings/injection_ff build/crossings/injection_ff3
 
-The 2 mV amplitude keeps ``verr`` within about 70 mV of its operating point near the crossover, well
-inside the 0.3 V ramp, and the printed low and high ``verr`` show it. The run also prints the mean
-output and its drift over the window, so you can see that the converter has settled.
+The 2 mV amplitude gives a ``verr`` tone of 10 to 35 mV up to 1 MHz, against the 0.3 V ramp. The
+printed low and high ``verr`` include the switching ripple. Each run also prints the mean output and
+its drift over the window, so you can see how far the converter has settled.
 
 .. list-table:: Loop gain by injection, 30 mA (schematic)
    :header-rows: 1
