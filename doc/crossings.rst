@@ -219,10 +219,10 @@ and prints the gain, the phase and the phase margin (180 degrees plus the phase 
 ``measure.loop_crossover`` then interpolates the crossover and the margin between the two
 frequencies that bracket 0 dB, in log frequency. The runs were made by these commands, the first
 one before the step cap of the testbench was lowered from 0.2 to 0.15 ns (see the failed runs
-below)::
+below). Its folder was then renamed ``build/crossings/injection_0p2``::
 
     signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3,ff_hot_2v4 \
-        --at finj=0.5e6,0.75e6,1e6,1.5e6,2e6 -j 2 --out build/crossings/injection_0p2
+        --at finj=0.5e6,0.75e6,1e6,1.5e6,2e6 -j 2 --out build/crossings/injection
     signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3 --at finj=1e6,1.5e6,2e6 -j 1 --out build/crossings/injection_ss
     signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6,0.75e6,1e6 -j 1 --out build/crossings/injection_ff
     signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6 -j 1 --out build/crossings/injection_ff3
