@@ -83,8 +83,14 @@ converter switching. To repeat the first three, run::
     signoff sim signoff/crossings.toml ea_loop iref_loop driver \
         --corner ss_hot_2v4,ss_hot_3v3,ff_hot_2v4,ff_cold_3v3,ss_cold_bcs,ff_hot_wcs -j 1 --out build/crossings/blocks
 
-These ran on commit d61aef0. The limits are those of the sign-off rows. A figure outside its limit is
-marked "missed".
+These ran on commit d61aef0. The idle runs ran on commit 3484c6e, three cases a command::
+
+    signoff sim signoff/crossings.toml idle --corner ss_hot_2v4,ss_hot_3v3,ss_cold_bcs -j 1 --out build/crossings/idle_ss
+    signoff sim signoff/crossings.toml idle --corner ff_hot_2v4,ff_cold_3v3,ff_hot_wcs -j 1 --out build/crossings/idle_ff
+
+The limits are those of the sign-off rows. A figure outside its limit is marked "missed". The
+controller current row holds at typical and 3.3 V in the specification, so the crossings print it for
+comparison at each case's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +191,14 @@ marked "missed".
      - 93.4
      - 47.2
      - 95.7
+   * - Controller current, no load, at the case's own supply (mA)
+     - at most 1 (at 3.3 V, tt)
+     - 0.607
+     - 0.671
+     - 0.807
+     - stopped, see below
+     - 0.625
+     - 0.660
 
 The error amplifier, its network and the reference-current loop keep more than 25 degrees above their
 limit in every case, and ``verr`` sits inside the ramp. The driver misses three rows, at the two ends
@@ -289,7 +303,7 @@ its drift over the window, so you can see how far the converter has settled.
      - FF500_VERR
      - FF500_RANGE
      - FF500_OUT
-     - 0.15 ns, c6598ac
+     - 0.15 ns, 3484c6e
    * - ff_hot_2v4
      - 750
      - -2.09
@@ -353,7 +367,7 @@ the shortest dead time over every edge, negative where they overlapped. Run::
 
     signoff sim signoff/crossings.toml pulse_sweep --corner ss_hot_2v4,ff_cold_3v3 -j 1 --out build/crossings/pulse_sweep
 
-This ran on commit c6598ac. The row ``pulse_sweep_dead_time`` copies the limit of the sign-off row
+This ran on commit 3484c6e. The row ``pulse_sweep_dead_time`` copies the limit of the sign-off row
 ``sequencing_dead_time`` (at least 0.7 ns).
 
 .. list-table:: Sweep summary (schematic)
@@ -604,7 +618,7 @@ short case is therefore the shortest dead time without an overlap that was found
      -
      - 12.32 / 9.63
 
-The short case ran on commit c6598ac and the long case on 70cba99, with the same testbench and
+The short case ran on commit 3484c6e and the long case on 70cba99, with the same testbench and
 configuration. Both meet the bounce rows. A longer dead time lowers the bounce in five-segment mode,
 mostly on the rising edge (60.9 to 44.7 mV), while single-segment mode barely moves, so the ratio
 improves from 54.1 to 51.1 %. A shorter one raises it to 58.0 %. At no load the short case gives 94.7 %
