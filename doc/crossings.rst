@@ -345,9 +345,9 @@ decade lower.
 Note these limits of the measurement:
 
 - At 1.5 MHz the ``verr`` tone reaches 87 mV, and with the switching ripple ``verr`` dips to 0.426 V,
-  below the sawtooth valley (0.437 V at ss_cold and 2.4 V in the sign-off start-up run). The modulator may then
-  skip part of a pulse, so that point is at the edge of small-signal operation. A run at 1 mV was not
-  made.
+  below the sawtooth valley (0.437 V at ss_cold and 2.4 V in the sign-off start-up run). The
+  modulator may then skip part of a pulse, so that point is at the edge of small-signal operation. A
+  run at 1 mV was not made.
 - The phase falls by 32 degrees between 1.0 and 1.5 MHz at ss_cold_3v3, so the interpolated margin
   carries a few degrees of uncertainty.
 - The output still drifts by 0.94 mV/us at ff_hot_2v4 in the 750 kHz run. The fit removes a straight
@@ -488,7 +488,7 @@ high-side on-time of 100 ns with no segment counted means that the high side sta
      - 0, 0.00
      - 5, 100.00, 100.00
      - 0, 0.00
-   * - 99.2
+   * - 99.25
      - 0, 100.00, 100.00
      - 0, 0.00
      - 0, 100.00, 100.00
@@ -506,17 +506,18 @@ their gates only reach 1.27 V (1.13 V below vin) and lx stays on the low-side bo
 the shortest pulse that moves lx lies between 10 and 50 ns there. Low gaps of 10 ns and shorter are
 swallowed at ss_hot_2v4, and lx then sits on the body diode for the gap.
 
-The driver misses at ff_cold_3v3 with a 5 ns pulse. The high-side gates cross their threshold one tap
-after another from 804.39 ns, but pwm falls at 805.3 ns, before the last tap (``gp5`` crosses at
-806.04 ns), so every segment turns off from its clamp level. ``gp5`` sits between 2.29 and 2.48 V (0.8 to 1.0 V
-below vin) from 806.3 to 809.2 ns. The low-side gate ``gn1`` rises through 0.6 V at 808.89 ns, and ``gp5`` only
-rises above vin - 0.6 V at 809.41 ns, so the two switches overlap for 0.53 ns by the thresholds of the
-dead-time rows. lx climbs from -0.44 to -0.07 V while the low side turns on. The low-side start waits
-for the high-side sense (``xsp_p``, ``xsp_n`` on ``gp5``), which reads the segment as off once ``gp5``
-is within about 1 V of vin, and at this corner the turn-off clamp level lies on that side of the trip.
-A full-length pulse at the same corner gives 1.02 ns of falling dead time (driver testbench), because
-the gate then leaves the clamp level at once. The sweep saved no currents, so the overlap current was
-not measured.
+The driver misses the dead-time row at ff_cold_3v3 with a 5 ns pulse, and only there. The high-side
+gates cross their threshold one tap after another from 804.39 ns, but pwm falls at 805.3 ns, before
+the last tap (``gp5`` crosses at 806.04 ns), so every segment turns off from its clamp level. ``gp5``
+sits between 2.29 and 2.48 V (0.8 to 1.0 V below vin) from 806.3 to 809.2 ns. The low-side gate
+``gn1`` rises through 0.6 V at 808.89 ns, and ``gp5`` only rises above vin - 0.6 V at 809.41 ns, so
+the two switches overlap for 0.53 ns by the thresholds of the dead-time rows. lx climbs from -0.44 to
+-0.07 V while the low side turns on. The low side starts once the high-side sense on ``gp5``
+(``xsp_p``, ``xsp_n``) reports the segment off, so at this corner the sense trips while ``gp5`` still
+sits at its turn-off clamp level. With the 40 ns pulse of the driver testbench the falling dead time
+at the same corner is 1.02 ns, and the 10 ns pulse of the sweep does not overlap either, so the
+overlap needs a pulse that ends while the taps are still turning on. The sweep saved no currents, so
+the overlap current was not measured.
 
 Ground bounce against dead time
 -------------------------------
