@@ -207,7 +207,8 @@ of its speed range. These are listed here to be mended in the driver, and the ce
 
 - ss_hot_2v4, tap spacing and rising dead time. The printed tap times show every one of the 16
   spacings (four per edge) between 0.719 and 0.767 ns, so the whole chain is slow rather than one tap.
-  The sign-off corner ss_cold (same transistors, passives and supply at -20 C) gives 0.646 to 0.693 ns,
+  The sign-off corner ss_cold (same transistors, passives and supply at -20 C) gave 0.646 to 0.693 ns
+  in the sign-off run of e6e759d,
   so the heat adds about 0.07 ns to each tap and pushes it past 0.7 ns. The rising-edge dead time is
   3.25 ns against at most 3 ns (falling 2.54 ns, single-segment mode 3.50 and 2.79 ns). The delay from
   pwm to the first gate is 9.0 ns on the rising edge and 6.2 ns on the falling edge.
