@@ -196,13 +196,14 @@ comparison at each case's own supply.
      - 0.607
      - 0.671
      - 0.807
-     - stopped, see below
+     - 0.698 (0.2 ns step cap, see below)
      - 0.625
      - 0.660
 
 The error amplifier, its network and the reference-current loop keep more than 25 degrees above their
 limit in every case, and ``verr`` sits inside the ramp. The controller current stays below 1 mA in every
-idle run that reached its end, at most 0.807 mA at ff_hot_2v4. The driver misses three rows, at the two ends
+idle run that reached its end, at most 0.807 mA at ff_hot_2v4. The ff_cold_3v3 idle run stopped short
+of its end and was repeated with a smaller step cap (see the failed runs). The driver misses three rows, at the two ends
 of its speed range. These are listed here to be mended in the driver, and the cell is unchanged:
 
 - ss_hot_2v4, tap spacing and rising dead time. The printed tap times show every one of the 16
@@ -662,7 +663,7 @@ Failed and skipped runs
      - Stopped at 1.981 us of its 2 us with ``doAnalyses: TRAN: Timestep too small; time =
        1.98147e-06, timestep = 3.75e-22: trouble with node "vref"``, so the row has no figure there.
        It was repeated with ``idle_fine``, a copy of the idle testbench whose step cap is 0.2 ns
-       instead of 0.3 ns (commit 78f8a9c, ``build/crossings/idle_fine``): IDLE_FINE_RESULT
+       instead of 0.3 ns (commit 78f8a9c, ``build/crossings/idle_fine``). That run reached its end and gave 0.698 mA.
    * - ``startup`` at the crossings
      - Not run. A run takes about 25 CPU minutes, so the six crossings did not fit beside the other
        runs. The bias and the sawtooth start-up at the crossings are therefore not shown.
