@@ -530,6 +530,8 @@ changed), and the configuration's ``cells`` variable points the cell library at 
 
     signoff sim signoff/crossings.toml driver --corner tt -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/driver_dead_long2
     signoff sim signoff/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/bounce_dead_long
+    signoff sim signoff/crossings.toml driver --corner tt -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/driver_dead_short_b
+    signoff sim signoff/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/bounce_dead_short
 
 The product's driver is unchanged. Each dead time below is the driver testbench's figure at tt with the
 same patched cell, and the unpatched figures are those of the sign-off run of e6e759d, whose driver,
@@ -663,7 +665,8 @@ Failed and skipped runs
      - Stopped at 1.981 us of its 2 us with ``doAnalyses: TRAN: Timestep too small; time =
        1.98147e-06, timestep = 3.75e-22: trouble with node "vref"``, so the row has no figure there.
        It was repeated with ``idle_fine``, a copy of the idle testbench whose step cap is 0.2 ns
-       instead of 0.3 ns (commit 78f8a9c, ``build/crossings/idle_fine``). That run reached its end and gave 0.698 mA.
+       instead of 0.3 ns (commit 78f8a9c, ``signoff sim signoff/crossings.toml idle_fine --corner ff_cold_3v3 -j 1 --out
+       build/crossings/idle_fine``). That run reached its end and gave 0.698 mA.
    * - ``startup`` at the crossings
      - Not run. A run takes about 25 CPU minutes, so the six crossings did not fit beside the other
        runs. The bias and the sawtooth start-up at the crossings are therefore not shown.
