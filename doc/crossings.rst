@@ -626,12 +626,12 @@ short case is therefore the shortest dead time without an overlap that was found
 
 The short case ran on commit 3484c6e and the long case on 70cba99, with the same testbench and
 configuration. Both meet the bounce rows. A longer dead time lowers the bounce in five-segment mode,
-mostly on the rising edge (60.9 to 44.7 mV), while single-segment mode barely moves, so the ratio
-improves from 54.1 to 51.1 %. A shorter one raises it to 58.0 %. At no load the short case gives 94.7 %
-on the falling edge, because the die ground of single-segment mode falls from 248 to 77 mV there and
-five-segment mode does not. No-load ratios have no row. The testbench widens the pulse to hold the
-inductor at the load current, and the long dead time needs 2.7 ns more of it, because lx spends the
-dead time at a diode drop below ground.
+mostly on the rising edge (60.9 to 44.7 mV), while single-segment mode moves less (149.5 to 144.2 mV),
+so the ratio improves from 54.1 to 51.1 %. A shorter one raises it to 58.0 %. At no load the short
+case gives 94.7 % on the falling edge (72.6 mV in five-segment mode against 76.7 mV in single-segment
+mode), where the sign-off run gives 71.0 %. No-load ratios have no row. The testbench widens the pulse
+to hold the inductor at the load current, and the long case needs 2.7 ns more of it than the short
+case, because lx sits a diode drop below ground for the longer dead time.
 
 Failed and skipped runs
 -----------------------
