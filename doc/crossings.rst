@@ -11,8 +11,9 @@ bounce at a short and a long dead time.
 
 Every figure on this page comes from the schematic (transistor level with estimated wire loads). None
 comes from the model or from an extracted layout. The runs use their own configuration,
-``signoff/crossings.toml``, which holds the cases below, the same cells, options and benches as the
-sign-off configuration, and rows with exactly the limits of the sign-off rows that they copy. The
+``signoff/crossings.toml``, which holds the cases below, the same cells and simulator options as the
+sign-off configuration, the sign-off benches that these runs use and the new ones below, and rows with
+exactly the limits of the sign-off rows that they copy. The
 sign-off corners and rows are unchanged. Run folders are under ``build/crossings/`` and are not kept.
 
 Cases
