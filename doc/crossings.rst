@@ -301,12 +301,12 @@ its drift over the window, so you can see how far the converter has settled.
      - 0.15 ns, c6598ac
    * - ff_hot_2v4
      - 500
-     - FF500_GAIN
-     - FF500_PHASE
-     - FF500_MARGIN
-     - FF500_VERR
-     - FF500_RANGE
-     - FF500_OUT
+     - -3.11
+     - -76.1
+     - 103.9
+     - 10.4
+     - 0.570 / 0.682
+     - 1.1906, 0.69
      - 0.15 ns, 3484c6e
    * - ff_hot_2v4
      - 750
@@ -326,20 +326,27 @@ its drift over the window, so you can see how far the converter has settled.
      - Phase margin (deg)
      - Between (kHz)
    * - ss_cold_3v3
-     - SS_CROSS
-     - SS_MARGIN
+     - 1112
+     - 71.2
      - 1000 and 1500
    * - ff_hot_2v4
-     - FF_CROSS
-     - FF_MARGIN
-     - 500 and 750
+     - below 500, not found
+     -
+     - neither
+
+At ff_hot_2v4 the loop gain is already below 0 dB at both frequencies run (-3.11 dB at 500 kHz and
+-2.09 dB at 750 kHz, with 103.9 and 95.5 degrees to spare), so its crossover lies below 500 kHz and
+was not measured. ``measure.loop_crossover`` fails for that case, as it must. The gain rises by 1 dB
+from 500 to 750 kHz, which a loop with this network should not do, and the output was still drifting
+in both runs (0.69 and 0.94 mV/us), so these two points need a repeat with a longer settling time as
+well as a run near 250 kHz before the crossover at this case can be given.
 
 The specification gives no limit for the converter's own loop, and the sign-off rows
 ``loop_crossover`` and ``loop_phase_margin`` are printed from the model, which is not built yet.
 The architecture's hand calculation expects the crossover to spread from 0.6 MHz (fast, 2.4 V) to
 1.3 MHz (slow, 3.3 V), and the margin to fall to about 28 degrees in the worst case (slow passives,
 3.3 V, 40 ns of comparator and driver delay). The transistors keep far more margin than that at
-ss_cold_3v3. The ``ea_loop`` testbench gives 96.6 to 102.1 degrees at the crossings and 100.0 at tt,
+ss_cold_3v3, and the crossover there (1.1 MHz) lies inside the expected spread. The ``ea_loop`` testbench gives 96.6 to 102.1 degrees at the crossings and 100.0 at tt,
 but that is the amplifier's own loop, closed by the type-3 network with an averaged modulator, and
 its unity gain lies at 4 to 6 MHz. The converter's loop adds the output filter's double pole and the
 delay of the comparator, the driver and the stage, so its margin is lower and its crossover a
