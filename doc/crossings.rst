@@ -666,9 +666,9 @@ Failed and skipped runs
        script for every run. Where ``post.log`` is missing, the same command was run by hand in the
        run folder (``SIGNOFF_DIR=<run folder> SIGNOFF_FINJ=<Hz> python3 -m measure.loop_injection``,
        kept as ``post_by_hand.log``).
-   * - ``loop_injection`` at ss_cold_3v3 2000 kHz and ff_hot_2v4 1000 kHz
-     - Not run, to keep within the cores and time of these runs. Both crossovers are bracketed without
-       them.
+   * - ``loop_injection`` at ss_cold_3v3 2000 kHz, ff_hot_2v4 1000 kHz and ff_hot_2v4 near 250 kHz
+     - Not run, to keep within the cores and time of these runs. The ss_cold_3v3 crossover is bracketed
+       without 2000 kHz. The ff_hot_2v4 crossover lies below 500 kHz and is not measured.
    * - ``idle`` at ff_cold_3v3, commit 3484c6e
      - Stopped at 1.981 us of its 2 us with ``doAnalyses: TRAN: Timestep too small; time =
        1.98147e-06, timestep = 3.75e-22: trouble with node "vref"``, so the row has no figure there.
