@@ -50,9 +50,7 @@ vnp_s avin_s nd_s 0
 .save v(clk_f) v(vsaw_f) i(vpp_f) i(vnp_f) v(pbias_f) v(xbias_f.startup) v(clk_s) v(vsaw_s) i(vpp_s) i(vnp_s) v(pbias_s) v(xbias_s.startup)
 * Damp the trapezoidal rule slightly. Pure trapezoidal integration leaves an undamped
 * point-to-point ringing on the sawtooth latch while it toggles at a low supply.
-* The operating point converges without KLU too, but the tt run then did not finish inside the
-* sign-off's 30 minute limit, so KLU stays.
-.option klu xmu=0.45
+.option xmu=0.45
 * Cap the step at 0.15 ns. The slow-ramp sawtooth runs for about 80 us, and with longer
 * steps Newton runs away at one of its reset events (doc/notes/time-step-collapse.md).
 .tran 1n 106.5u 98u 0.15n

@@ -11,7 +11,7 @@ bounce at a short and a long dead time.
 
 Every figure on this page comes from the schematic (transistor level with estimated wire loads). None
 comes from the model or from an extracted layout. The runs use their own configuration,
-``signoff/crossings.toml``, which holds the cases below, the same cells and simulator options as the
+``benches/crossings.toml``, which holds the cases below, the same cells and simulator options as the
 sign-off configuration, the sign-off benches that these runs use and the new ones below, and rows with
 exactly the limits of the sign-off rows that they copy. The
 sign-off corners and rows are unchanged. Run folders are under ``build/crossings/`` and are not kept.
@@ -81,13 +81,13 @@ network and the PWM comparator as its load, ``iref_loop`` for the sawtooth's ref
 ``driver`` for the driver and the power stage, and ``idle`` for the controller current with the whole
 converter switching. To repeat the first three, run::
 
-    signoff sim signoff/crossings.toml ea_loop iref_loop driver \
+    signoff sim benches/crossings.toml ea_loop iref_loop driver \
         --corner ss_hot_2v4,ss_hot_3v3,ff_hot_2v4,ff_cold_3v3,ss_cold_bcs,ff_hot_wcs -j 1 --out build/crossings/blocks
 
 These ran on commit d61aef0. The idle runs ran on commit 3484c6e, three cases a command::
 
-    signoff sim signoff/crossings.toml idle --corner ss_hot_2v4,ss_hot_3v3,ss_cold_bcs -j 1 --out build/crossings/idle_ss
-    signoff sim signoff/crossings.toml idle --corner ff_hot_2v4,ff_cold_3v3,ff_hot_wcs -j 1 --out build/crossings/idle_ff
+    signoff sim benches/crossings.toml idle --corner ss_hot_2v4,ss_hot_3v3,ss_cold_bcs -j 1 --out build/crossings/idle_ss
+    signoff sim benches/crossings.toml idle --corner ff_hot_2v4,ff_cold_3v3,ff_hot_wcs -j 1 --out build/crossings/idle_ff
 
 The limits are those of the sign-off rows. A figure outside its limit is marked "missed". The
 controller current row holds at typical and 3.3 V in the specification, so the crossings print it for
@@ -239,11 +239,11 @@ frequencies that bracket 0 dB, in log frequency. The runs were made by these com
 one before the step cap of the testbench was lowered from 0.2 to 0.15 ns (see the failed runs
 below). Its folder was then renamed ``build/crossings/injection_0p2``::
 
-    signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3,ff_hot_2v4 \
+    signoff sim benches/crossings.toml loop_injection --corner ss_cold_3v3,ff_hot_2v4 \
         --at finj=0.5e6,0.75e6,1e6,1.5e6,2e6 -j 2 --out build/crossings/injection
-    signoff sim signoff/crossings.toml loop_injection --corner ss_cold_3v3 --at finj=1e6,1.5e6,2e6 -j 1 --out build/crossings/injection_ss
-    signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6,0.75e6,1e6 -j 1 --out build/crossings/injection_ff
-    signoff sim signoff/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6 -j 1 --out build/crossings/injection_ff3
+    signoff sim benches/crossings.toml loop_injection --corner ss_cold_3v3 --at finj=1e6,1.5e6,2e6 -j 1 --out build/crossings/injection_ss
+    signoff sim benches/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6,0.75e6,1e6 -j 1 --out build/crossings/injection_ff
+    signoff sim benches/crossings.toml loop_injection --corner ff_hot_2v4 --at finj=0.5e6 -j 1 --out build/crossings/injection_ff3
     python3 -m measure.loop_crossover build/crossings/injection_0p2 build/crossings/injection_ss \
         build/crossings/injection_ff build/crossings/injection_ff3
 
@@ -376,7 +376,7 @@ For each width it prints how many segments of each switch turned on, how long ea
 how long lx stayed above vdd/2. It also prints the total time that both switches were on together and
 the shortest dead time over every edge, negative where they overlapped. Run::
 
-    signoff sim signoff/crossings.toml pulse_sweep --corner ss_hot_2v4,ff_cold_3v3 -j 1 --out build/crossings/pulse_sweep
+    signoff sim benches/crossings.toml pulse_sweep --corner ss_hot_2v4,ff_cold_3v3 -j 1 --out build/crossings/pulse_sweep
 
 This ran on commit 3484c6e. The row ``pulse_sweep_dead_time`` copies the limit of the sign-off row
 ``sequencing_dead_time`` (at least 0.7 ns).
@@ -536,10 +536,10 @@ The bounce testbench was run at tt with a patched copy of the driver, to see how
 depends on the dead time. The copy lives in the run folder (a copy of ``cells/`` with ``driver.sp``
 changed), and the configuration's ``cells`` variable points the cell library at it::
 
-    signoff sim signoff/crossings.toml driver --corner tt -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/driver_dead_long2
-    signoff sim signoff/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/bounce_dead_long
-    signoff sim signoff/crossings.toml driver --corner tt -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/driver_dead_short_b
-    signoff sim signoff/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/bounce_dead_short
+    signoff sim benches/crossings.toml driver --corner tt -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/driver_dead_long2
+    signoff sim benches/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_long2/cells -j 1 --out build/crossings/bounce_dead_long
+    signoff sim benches/crossings.toml driver --corner tt -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/driver_dead_short_b
+    signoff sim benches/crossings.toml bounce --corner tt --samples 0 -D cells=build/crossings/dead_short_b/cells -j 1 --out build/crossings/bounce_dead_short
 
 The product's driver is unchanged. Each dead time below is the driver testbench's figure at tt with the
 same patched cell, and the unpatched figures are those of the sign-off run of e6e759d, whose driver,
@@ -673,7 +673,7 @@ Failed and skipped runs
      - Stopped at 1.981 us of its 2 us with ``doAnalyses: TRAN: Timestep too small; time =
        1.98147e-06, timestep = 3.75e-22: trouble with node "vref"``, so the row has no figure there.
        It was repeated with ``idle_fine``, a copy of the idle testbench whose step cap is 0.2 ns
-       instead of 0.3 ns (commit 78f8a9c, ``signoff sim signoff/crossings.toml idle_fine --corner ff_cold_3v3 -j 1 --out
+       instead of 0.3 ns (commit 78f8a9c, ``signoff sim benches/crossings.toml idle_fine --corner ff_cold_3v3 -j 1 --out
        build/crossings/idle_fine``). That run reached its end and gave 0.698 mA.
    * - ``startup`` at the crossings
      - Not run. A run takes about 25 CPU minutes, so the six crossings did not fit beside the other
