@@ -235,10 +235,9 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
        bounce benches converge with the default solver at zero supply. The bounce, steady,
        efficiency and idle benches no longer use KLU, because with it runs stopped at node vref
        once the clamp reference was tied to that pin. A steady run then takes about twice the CPU
-       time. The start-up bench keeps KLU, because without it the tt run did not finish in
-       30 minutes.
-     - ``steady``, ``efficiency``, ``idle``, ``startup`` and ``bounce`` at every corner; open
-       (``klu``).
+       time. The start-up bench dropped KLU too, once its runs had 45 minutes: without KLU the tt
+       run took 27 minutes on a loaded machine and gave the same figures.
+     - ``steady``, ``efficiency``, ``idle``, ``startup`` and ``bounce`` at every corner.
    * - 27
      - The Makefile checks the verdict line of ``signoff run`` itself.
      - low
