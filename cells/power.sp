@@ -132,7 +132,7 @@ xr b next vss rppd w=0.5u l=9.5u
 * copy tap for the shared gates
 * A minimum inverter keeps the tap's load small, the second drives the long line.
 xk1 a ka vin vss driver_inv wn=0.6u wp=1.2u
-xk2 ka copy vin vss driver_inv wn=2u wp=4u
+xk2 ka copy vin vss driver_inv wn=4u wp=8u
 .ends slice_tap
 
 * high-side slice, one tap, its mux and one clamped segment

@@ -31,6 +31,11 @@ POWER = ("vin", "vss", "lx")
 FINGERS = 16         # most fingers in one drawn part
 RES_PIECE = 12.0     # longest drawn rppd piece
 
+# row lengths that give the three blocks about the same height
+HIGH_WIDTH = 70.0
+LOW_WIDTH = 18.0
+MIDDLE_WIDTH = 220.0
+
 
 # read the schematic
 
@@ -308,11 +313,14 @@ def device_parts(layout, device):
 # block: rows of parts, a channel above each row, trunks at the left edge
 
 class Block:
-    def __init__(self, layout, name, ports, rows):
+    def __init__(self, layout, name, ports, rows, probes=()):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.canvas = Canvas(layout, self.cell)
-        self.ports = ports
+        self.all_ports = list(ports)
+        self.ports = [n for n in ports if n not in probes]
+        self.probes = probes
+        self.probe_at = {}
         self.rows = rows            # list of (kind, well net, parts)
         self.port_x = {}
         self.top = 0.0
@@ -361,6 +369,11 @@ class Block:
                 x += part.width + 0.3
             right = x
             if kind in "np":
+                # keep a free slot for the well or substrate contact
+                while not [k for k in range(math.ceil((x_start + 0.4) / GRID),
+                                            math.floor((right - 0.4) / GRID) + 1)
+                           if k not in used]:
+                    right += GRID
                 # tap strip along the row, the well or substrate contact
                 canvas.box("activ", x_start, base - 1.62, right, base - 1.26)
                 for cx in frange(x_start + 0.3, right - 0.3, 0.5):
@@ -417,6 +430,9 @@ class Block:
         intervals.sort()
         tracks = []         # right end per track
         assign = {}
+        sparse = getattr(self, "sparse", ())
+        quiet = [iv for iv in intervals if iv[2] in sparse]
+        intervals = [iv for iv in intervals if iv[2] not in sparse]
         for lo, hi, net in intervals:
             for t, end in enumerate(tracks):
                 if lo > end + 0.6:
@@ -426,6 +442,22 @@ class Block:
             else:
                 tracks.append(hi)
                 assign[net] = len(tracks) - 1
+        # Sparse nets are the stagger chain: they take the top tracks, where only their
+        # own stubs cross them, with an empty track on each side.
+        base = len(tracks) + 1
+        quiet_tracks = []
+        for lo, hi, net in quiet:
+            for t, end in enumerate(quiet_tracks):
+                if lo > end + 0.6:
+                    quiet_tracks[t] = hi
+                    assign[net] = base + 2 * t
+                    break
+            else:
+                quiet_tracks.append(hi)
+                assign[net] = base + 2 * (len(quiet_tracks) - 1)
+        intervals += quiet
+        if quiet_tracks:
+            tracks += [0.0] * (2 * len(quiet_tracks) + 1)
         track_y = {net: y0 + 0.5 + TRACK * t for net, t in assign.items()}
         for lo, hi, net in intervals:
             ty = track_y[net]
@@ -446,6 +478,9 @@ class Block:
             canvas.box("m3", x - WIRE / 2, y - 0.2, x + WIRE / 2, ty + 0.2)
             canvas.square("via2", x, ty, VIA / 2)
         self.track_y = track_y
+        for lo, hi, net in intervals:
+            if net in getattr(self, "probes", ()):
+                self.probe_at[net] = (lo, track_y[net])
         return y0 + 0.5 + TRACK * max(len(tracks), 1)
 
 
@@ -474,13 +509,9 @@ def order_key(name):
 
 
 def make_rows(parts, width):
-    rows = []
-    groups = {"passive": [], "p": {}, "n": []}
-    for part in parts:
-        if part.kind == "p":
-            groups["p"].setdefault(part.bulk, []).append(part)
-        else:
-            groups[part.kind].append(part)
+    # tap stage on top, next to the block's upper edge where the chain leaves
+    def is_tap(part):
+        return part.name.startswith(("xtap/", "xout/"))
 
     def fill(kind, well, items):
         result = []
@@ -495,24 +526,37 @@ def make_rows(parts, width):
             result.append((kind, well, current))
         return result
 
-    nrows = fill("n", "vss", groups["n"])
-    prows = []
-    for well, items in sorted(groups["p"].items(), key=lambda item: item[0] != "vin"):
-        prows += fill("p", well, items)
-    mos = []
-    while nrows or prows:
-        if nrows:
-            mos.append(nrows.pop(0))
-        if prows:
-            mos.append(prows.pop(0))
-    return mos + fill("passive", None, groups["passive"])
+    def mos_rows(items):
+        nrows = fill("n", "vss", [p for p in items if p.kind == "n"])
+        wells = {}
+        for part in items:
+            if part.kind == "p":
+                wells.setdefault(part.bulk, []).append(part)
+        prows = []
+        for well, group in sorted(wells.items(), key=lambda item: item[0] != "vin"):
+            prows += fill("p", well, group)
+        rows = []
+        while nrows or prows:
+            if nrows:
+                rows.append(nrows.pop(0))
+            if prows:
+                rows.append(prows.pop(0))
+        return rows
+
+    tap = [p for p in parts if is_tap(p)]
+    rest = [p for p in parts if not is_tap(p)]
+    rows = fill("passive", None, [p for p in rest if p.kind == "passive"])
+    rows += mos_rows([p for p in rest if p.kind != "passive"])
+    rows += mos_rows([p for p in tap if p.kind != "passive"])
+    rows += fill("passive", None, [p for p in tap if p.kind == "passive"])
+    return rows
 
 
-def block(layout, name, devices, ports, width):
+def block(layout, name, devices, ports, width, probes=()):
     parts = []
     for device in sorted(devices, key=lambda d: (order_key(d[0]), d[0])):
         parts += device_parts(layout, device)
-    result = Block(layout, name, ports, make_rows(parts, width))
+    result = Block(layout, name, ports, make_rows(parts, width), probes)
     result.build()
     return result
 
@@ -527,9 +571,9 @@ def main(path):
     high_ports = subckts["high_slice"]["ports"]
     low_ports = subckts["low_slice"]["ports"]
     high = block(layout, "high_slice", flatten(subckts, "high_slice", high_ports, {}, ""),
-                 high_ports, 70.0)
+                 high_ports, HIGH_WIDTH, probes=("hs",))
     low = block(layout, "low_slice", flatten(subckts, "low_slice", low_ports, {}, ""),
-                low_ports, 50.0)
+                low_ports, LOW_WIDTH, probes=("ls",))
     power = subckts["power"]
     slices = [item for item in power["items"] if item[2] in ("high_slice", "low_slice")]
     middle_devices = flatten(subckts, "power", power["ports"], {}, "",
@@ -539,7 +583,7 @@ def main(path):
         middle_nets.update(item[1])
     middle_nets.update(power["ports"])
     middle_ports = sorted({n for d in middle_devices for n in d[2]} & middle_nets)
-    middle = block(layout, "middle", middle_devices, middle_ports, 90.0)
+    middle = block(layout, "middle", middle_devices, middle_ports, MIDDLE_WIDTH)
     for b in (high, low, middle):
         print("%s: %.1f x %.1f um, %d rows" % (b.cell.name, b.width, b.top, len(b.rows)))
 
@@ -551,6 +595,7 @@ def main(path):
              "xls5", "xls4", "xls3", "xls2", "xls1"]
     x = 0.0
     stubs = []
+    labels = {}
     row_top = max(b.top for b in (high, low, middle))
     for name in order:
         if name == "middle":
@@ -559,24 +604,30 @@ def main(path):
         else:
             inst, nodes, model, _ = by_name[name]
             cell = high if model == "high_slice" else low
-            mapping = dict(zip(cell.ports, nodes))
+            mapping = dict(zip(cell.all_ports, nodes))
         top.insert(db.DCellInstArray(cell.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
         for port, px in cell.port_x.items():
             stubs.append((mapping[port], x + px, cell.top, "m3", 0.0))
+        for port, (px, py) in cell.probe_at.items():
+            labels[mapping[port]] = (x + px, py)
         x += cell.width + 1.0
     router = Block.__new__(Block)
     router.canvas = canvas
+    router.sparse = {n for item in slices for n in item[1][3:5]}
     end = router.channel(stubs, {}, {}, 0, row_top + 0.5)
     print("power: %.1f x %.1f um" % (x, end + 1.0))
 
     # label every port on its track
     for net in power["ports"]:
         xs = [s[1] for s in stubs if s[0] == net]
-        if not xs:
+        if xs:
+            lx, ly = min(xs), router.track_y[net]
+        elif net in labels:
+            lx, ly = labels[net]
+        else:
             raise RuntimeError("port %s has no wire" % net)
-        ty = router.track_y[net]
-        canvas.box("m2pin", min(xs) - 0.12, ty - WIRE / 2, min(xs) + 0.3, ty + WIRE / 2)
-        canvas.text("m2pin", min(xs), ty, net)
+        canvas.box("m2pin", lx - 0.12, ly - WIRE / 2, lx + 0.3, ly + WIRE / 2)
+        canvas.text("m2pin", lx, ly, net)
     layout.write(path)
 
 
