@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop startup sequencing driver
 
-.PHONY: all typical check test signoff mismatch plots clean
+.PHONY: all typical check test signoff mismatch plots layout clean
 
 all: typical
 
@@ -29,6 +29,13 @@ mismatch:
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
 	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
+
+# power cell drawn with the kit's PCells
+layout: build/power.gds
+
+build/power.gds: layout/power.py cells/power.sp
+	mkdir -p build
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/power.py $@
 
 clean:
 	rm -rf build

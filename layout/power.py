@@ -31,6 +31,9 @@ POWER = ("vin", "vss", "lx")
 FINGERS = 16         # most fingers in one drawn part
 RES_PIECE = 12.0     # longest drawn rppd piece
 
+# stagger chain nets inside a slice
+TAP_NETS = ("in", "out", "a", "xtap/b", "xtap/ka", "copy")
+
 # row lengths that give the three blocks about the same height
 HIGH_WIDTH = 70.0
 LOW_WIDTH = 18.0
@@ -338,8 +341,13 @@ class Block:
                 nets_in.setdefault(well, set()).add(index)
         trunk_nets = sorted(n for n, rows in nets_in.items()
                             if len(rows) > 1 or n in self.ports)
+        # Tap nets get the trunks nearest the rows, each with an empty slot beside it.
+        quiet = [n for n in TAP_NETS if n in trunk_nets]
+        trunk_nets = [n for n in trunk_nets if n not in quiet]
         trunk_x = {n: 0.4 + GRID * k for k, n in enumerate(trunk_nets)}
-        x_start = 0.4 + GRID * len(trunk_nets) + 1.0
+        for k, n in enumerate(quiet):
+            trunk_x[n] = 0.4 + GRID * (len(trunk_nets) + 1 + 2 * k)
+        x_start = 0.4 + GRID * (len(trunk_nets) + 2 * len(quiet) + 1) + 1.0
 
         # place parts and pick stub positions
         y = 2.0
