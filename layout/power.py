@@ -34,6 +34,10 @@ RES_PIECE = 12.0     # longest drawn rppd piece
 # stagger chain nets inside a slice
 TAP_NETS = ("in", "out", "a", "xtap/b", "xtap/ka", "copy")
 
+# the chain leaves each slice at its right edge
+EAST_PARTS = ("xtap/xr",)
+EAST_NETS = ("out",)
+
 # row lengths that give the three blocks about the same height
 HIGH_WIDTH = 70.0
 LOW_WIDTH = 18.0
@@ -277,6 +281,36 @@ def rppd_parts(layout, name, nets, values):
     return parts
 
 
+def rppd_across(layout, name, nets, values):
+    # tap rppd laid along the row, so that it sets no row height
+    a, b = nets[0], nets[1]
+    device = pcell(layout, "rppd", {"w": um(values["w"]), "l": um(values["l"]), "b": "0"})
+    turn = db.DTrans(db.DTrans.R270)
+    pads = sorted((box.transformed(turn) for box in shapes_of(layout, device, "m1")),
+                  key=lambda box: box.left)
+    pads = [pads[0], pads[-1]]
+    body = db.DBox()
+    for box in shapes_of(layout, device, "psd") + shapes_of(layout, device, "poly"):
+        body += box.transformed(turn)
+    dx = GRID + 0.6 - body.left
+    dy = -body.bottom
+    width = body.width() + 2 * GRID + 1.2
+    part = Part(name, "passive", width, body.height() + 0.3, 0.3)
+    left, right = pads
+
+    def draw(canvas, x, y):
+        canvas.cell.insert(db.DCellInstArray(device.cell_index(),
+                                             db.DTrans(db.DTrans.R270, db.DVector(x + dx, y + dy))))
+        canvas.box("m1", x + 0.15, y + dy + left.bottom, x + dx + left.right, y + dy + left.top)
+        canvas.box("m1", x + dx + right.left, y + dy + right.bottom, x + width - 0.15,
+                   y + dy + right.top)
+
+    part.draw = draw
+    part.terminal(a, "m1", 0.3, dx + left.left - 0.2, dy + (left.bottom + left.top) / 2)
+    part.terminal(b, "m1", dx + right.right + 0.2, width - 0.3, dy + (right.bottom + right.top) / 2)
+    return [part]
+
+
 def cmim_parts(layout, name, nets, values):
     top, bottom = nets
     w, l = values["w"] * 1e6, values["l"] * 1e6
@@ -293,13 +327,13 @@ def cmim_parts(layout, name, nets, values):
     def draw(canvas, x, y, device=device):
         canvas.cell.insert(db.DCellInstArray(device.cell_index(),
                                              db.DTrans(db.DVector(x + 0.6, y))))
-        xi, yi = x + island, y + l / 2
+        xi, yi = x + island, y + l - 0.31
         canvas.square("topvia1", xi, yi, 0.21)
         canvas.box("m5", xi - 0.31, yi - 0.31, xi + GRID + 0.31, yi + 0.31)
         canvas.box("topmetal1", x + 0.6 + w / 2, yi - 0.82, xi + 0.82, yi + 0.82)
 
     part.draw = draw
-    part.terminal(top, "m5", island, island + GRID, l / 2)
+    part.terminal(top, "m5", island, island + GRID, l - 0.31)
     part.terminal(bottom, "m5", 0.3, w + 0.9, -0.3)
     return [part]
 
@@ -308,6 +342,8 @@ def device_parts(layout, device):
     name, model, nets, values = device
     if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
         return mos_parts(layout, name, model, nets, values)
+    if model == "rppd" and name.startswith("xtap/"):
+        return rppd_across(layout, name, nets, values)
     if model == "rppd":
         return rppd_parts(layout, name, nets, values)
     return cmim_parts(layout, name, nets, values)
@@ -331,16 +367,22 @@ class Block:
 
     def build(self):
         canvas = self.canvas
-        # count nets per channel to size the trunk zone
+        rows = [row if len(row) == 4 else row + (False,) for row in self.rows]
+
+        # A row marked down routes into the channel below it, shared with the row
+        # underneath, so that a CMOS stage needs no trunk.
+        def channel_of(index):
+            return index - 1 if rows[index][3] else index
+
         nets_in = {}
-        for index, (kind, well, parts) in enumerate(self.rows):
+        for index, (kind, well, parts, down) in enumerate(rows):
             for part in parts:
                 for net, *_ in part.terminals:
-                    nets_in.setdefault(net, set()).add(index)
+                    nets_in.setdefault(net, set()).add(channel_of(index))
             if kind in "np":
-                nets_in.setdefault(well, set()).add(index)
-        trunk_nets = sorted(n for n, rows in nets_in.items()
-                            if len(rows) > 1 or n in self.ports)
+                nets_in.setdefault(well, set()).add(channel_of(index))
+        trunk_nets = sorted(n for n, chans in nets_in.items()
+                            if len(chans) > 1 or n in self.ports)
         # Tap nets get the trunks nearest the rows, each with an empty slot beside it.
         quiet = [n for n in TAP_NETS if n in trunk_nets]
         trunk_nets = [n for n in trunk_nets if n not in quiet]
@@ -349,50 +391,84 @@ class Block:
             trunk_x[n] = 0.4 + GRID * (len(trunk_nets) + 1 + 2 * k)
         x_start = 0.4 + GRID * (len(trunk_nets) + 2 * len(quiet) + 1) + 1.0
 
-        # place parts and pick stub positions
-        y = 2.0
-        row_data = []
-        for index, (kind, well, parts) in enumerate(self.rows):
-            bottom = max(p.bottom for p in parts)
-            height = max(p.height for p in parts)
-            base = y + bottom
+        # place parts along each row and pick stub slots
+        placed = []
+        used = set()
+        widest = x_start
+        for kind, well, parts, down in rows:
             x = x_start
-            stubs = []          # (net, x, y, layer)
-            used = set()
+            stubs = []          # (net, x, y above the base, layer, pad shift)
+            # rows that share a channel share its stub slots
+            used = used if down else set()
             for part in parts:
-                part.draw(canvas, x, base)
+                def free_slots(x):
+                    taken = set(used)
+                    for net, layer, a, b, ty, count, shift in part.terminals:
+                        slots = [k for k in range(math.ceil((x + a) / GRID - 1e-6),
+                                                  math.floor((x + b) / GRID + 1e-6) + 1)
+                                 if k not in taken]
+                        if not slots:
+                            return False
+                        taken.add(slots[0])
+                    return True
+
+                if part.name.startswith(EAST_PARTS):
+                    # the tap rppd ends at the right edge, next to the chain's exit
+                    x = max(x, widest - part.width)
+                # slide the part along until each terminal finds a free slot
+                for attempt in range(200):
+                    if free_slots(x):
+                        break
+                    x += GRID
+                else:
+                    raise RuntimeError("no stub slots for %s" % part.name)
                 for net, layer, a, b, ty, count, shift in part.terminals:
                     slots = [k for k in range(math.ceil((x + a) / GRID - 1e-6),
                                               math.floor((x + b) / GRID + 1e-6) + 1)
                              if k not in used]
-                    if not slots:
-                        raise RuntimeError("no stub slot for %s on %s" % (net, part.name))
                     count = min(count, len(slots))
                     chosen = [slots[int(i * (len(slots) - 1) / max(count - 1, 1))]
                               for i in range(count)] if count > 1 else [slots[0]]
                     for k in chosen:
                         used.add(k)
-                        stubs.append((net, k * GRID, base + ty, layer, shift))
+                        stubs.append((net, k * GRID, ty, layer, shift))
                 part.x = x
                 x += part.width + 0.3
             right = x
             if kind in "np":
-                # keep a free slot for the well or substrate contact
+                # keep free slots for the well or substrate contact
                 while not [k for k in range(math.ceil((x_start + 0.4) / GRID),
                                             math.floor((right - 0.4) / GRID) + 1)
                            if k not in used]:
                     right += GRID
-                # tap strip along the row, the well or substrate contact
-                canvas.box("activ", x_start, base - 1.62, right, base - 1.26)
-                for cx in frange(x_start + 0.3, right - 0.3, 0.5):
-                    canvas.square("cont", cx, base - 1.44, 0.08)
-                canvas.box("m1", x_start + 0.1, base - 1.6, right - 0.1, base - 1.28)
-                tgo_right = right + 1.0
                 free = [k for k in range(math.ceil((x_start + 0.4) / GRID),
                                          math.floor((right - 0.4) / GRID) + 1) if k not in used]
                 for k in free[::12] or free[:1]:
                     used.add(k)
-                    stubs.append((well, k * GRID, base - 1.44, "m1", 0.0))
+                    stubs.append((well, k * GRID, -1.44, "m1", 0.0))
+            placed.append((stubs, right))
+            widest = max(widest, right)
+        for net in EAST_NETS:
+            if net in trunk_x:
+                trunk_x[net] = widest + 0.6
+
+        # stack rows and channels
+        y = 2.0
+        bases = []
+        pending = []
+        for index, (kind, well, parts, down) in enumerate(rows):
+            bottom = max(p.bottom for p in parts)
+            height = max(p.height for p in parts)
+            base = y + bottom
+            bases.append(base)
+            stubs, right = placed[index]
+            for part in parts:
+                part.draw(canvas, part.x, base)
+            if kind in "np":
+                canvas.box("activ", x_start, base - 1.62, right, base - 1.26)
+                for cx in frange(x_start + 0.3, right - 0.3, 0.5):
+                    canvas.square("cont", cx, base - 1.44, 0.08)
+                canvas.box("m1", x_start + 0.1, base - 1.6, right - 0.1, base - 1.28)
                 top_row = base + height
                 canvas.box("tgo", x_start - 0.9, base - 2.45, right + 0.9, top_row + 0.6)
                 if kind == "p":
@@ -400,12 +476,23 @@ class Block:
                     canvas.box("psd", x_start - 0.2, base - 0.45, right, top_row + 0.1)
                 else:
                     canvas.box("psd", x_start - 0.1, base - 1.75, right - 0.1, base - 1.13)
-            row_data.append((base, height, stubs, right))
-            y = base + height + 0.6
-            # channel
-            channel = self.channel(stubs, trunk_x, nets_in, index, y)
-            y = channel + 1.2 + (bottom_next(self.rows, index))
             self.width = max(self.width, right + 0.5)
+            absolute = [(n, sx, base + sy, layer, shift) for n, sx, sy, layer, shift in stubs]
+            if down:
+                # the channel below was sized with these stubs already
+                self.draw_stubs(absolute, self.pending_tracks)
+                y = base + height + 1.2
+                continue
+            y = base + height + 0.6
+            channel_stubs = list(absolute)
+            following = index + 1 < len(rows) and rows[index + 1][3]
+            if following:
+                # the next row's stubs at a provisional height, redrawn once it is placed
+                channel_stubs += [(n, sx, None, layer, shift)
+                                  for n, sx, sy, layer, shift in placed[index + 1][0]]
+            top = self.channel(channel_stubs, trunk_x, nets_in, index, y)
+            self.pending_tracks = dict(self.track_y)
+            y = top + 1.2
 
         self.top = y
         # trunks
@@ -420,6 +507,21 @@ class Block:
                 self.port_x[net] = xt
         self.cell_height = self.top
 
+    def draw_stubs(self, stubs, track_y):
+        canvas = self.canvas
+        for net, x, y, layer, shift in stubs:
+            if y is None:
+                continue
+            ty = track_y[net]
+            if layer == "m1":
+                canvas.via("m1", "m3", x, y, shift)
+            elif layer == "m2":
+                canvas.via("m2", "m3", x, y)
+            elif layer == "m5":
+                canvas.via("m3", "m5", x, y)
+            canvas.box("m3", x - WIRE / 2, min(y, ty) - 0.2, x + WIRE / 2, max(y, ty) + 0.2)
+            canvas.square("via2", x, ty, VIA / 2)
+
     def channel(self, stubs, trunk_x, nets_in, index, y0):
         # one interval per net, left-edge track assignment
         canvas = self.canvas
@@ -433,6 +535,7 @@ class Block:
             lo, hi = min(xs), max(xs)
             if net in trunk_x:
                 lo = min(lo, trunk_x[net])
+                hi = max(hi, trunk_x[net])
             hi = max(hi, lo + 0.5)
             intervals.append((lo, hi, net))
         intervals.sort()
@@ -475,27 +578,12 @@ class Block:
             if net in trunk_x:
                 canvas.square("via2", trunk_x[net], ty, VIA / 2)
                 self.trunk_ys.setdefault(net, []).append(ty)
-        for net, x, y, layer, shift in stubs:
-            ty = track_y[net]
-            if layer == "m1":
-                canvas.via("m1", "m3", x, y, shift)
-            elif layer == "m2":
-                canvas.via("m2", "m3", x, y)
-            elif layer == "m5":
-                canvas.via("m3", "m5", x, y)
-            canvas.box("m3", x - WIRE / 2, y - 0.2, x + WIRE / 2, ty + 0.2)
-            canvas.square("via2", x, ty, VIA / 2)
+        self.draw_stubs(stubs, track_y)
         self.track_y = track_y
         for lo, hi, net in intervals:
             if net in getattr(self, "probes", ()):
                 self.probe_at[net] = (lo, track_y[net])
         return y0 + 0.5 + TRACK * max(len(tracks), 1)
-
-
-def bottom_next(rows, index):
-    if index + 1 >= len(rows):
-        return 0.0
-    return 0.0
 
 
 def frange(a, b, step):
@@ -555,8 +643,16 @@ def make_rows(parts, width):
     rest = [p for p in parts if not is_tap(p)]
     rows = fill("passive", None, [p for p in rest if p.kind == "passive"])
     rows += mos_rows([p for p in rest if p.kind != "passive"])
-    rows += mos_rows([p for p in tap if p.kind != "passive"])
-    rows += fill("passive", None, [p for p in tap if p.kind == "passive"])
+    # The tap stage is two rows around one channel: its cmim and rppd sit in the
+    # NMOS row, and the PMOS row above routes down into the same channel.
+    rank = ("xtap/xc", "xtap/xa", "xtap/xb", "xout/", "xtap/xk1", "xtap/xk2", "xtap/xr")
+
+    def tap_order(part):
+        return next(k for k, key in enumerate(rank) if part.name.startswith(key)), part.name
+
+    if tap:
+        rows.append(("n", "vss", sorted([p for p in tap if p.kind != "p"], key=tap_order), False))
+        rows.append(("p", "vin", sorted([p for p in tap if p.kind == "p"], key=tap_order), True))
     return rows
 
 
