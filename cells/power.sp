@@ -72,8 +72,8 @@ xh_go pwm_v gn5_off ls_none en_v h_go_b vin vss driver_nand4 wn=3.2u wp=1.2u
 xh_dr h_go_b h_dly vss rppd w=0.5u l=4u
 xh_dc h_dly vss cap_cmim w=5u l=5u
 xh_dead h_go_b h_dly h_on vin vss driver_nor2 wn=0.6u wp=4.8u
-xh_a0 h_on h_a0 vin vss driver_inv wn=1.2u wp=2.4u
-xh_b0 h_a0 h_b0 vin vss driver_inv wn=4u wp=8u
+xh_a0 h_on h_a0 vin vss driver_inv wn=6u wp=14u
+xh_b0 h_a0 h_b0 vin vss driver_inv wn=16u wp=32u
 * drives the first slice's tap cmim at the far end of the row
 
 * merge high-side taps for single-segment mode
@@ -89,8 +89,8 @@ xl_go pwm_v hs5_on hs_some armed_b l_go vin vss driver_nor4 wn=0.6u wp=9.6u
 * delay low side turn-on
 xl_dr l_go l_dly vss rppd w=0.5u l=4u
 xl_dc l_dly vss cap_cmim w=5u l=5u
-xl_dead l_go l_dly l_a0 vin vss driver_nand2 wn=2.4u wp=2.4u
-xl_b0 l_a0 l_b0 vin vss driver_inv wn=4u wp=8u
+xl_dead l_go l_dly l_a0 vin vss driver_nand2 wn=12u wp=6u
+xl_b0 l_a0 l_b0 vin vss driver_inv wn=16u wp=32u
 
 * merge low-side taps for single-segment mode
 xl_all l_t1 l_t2 l_t3 l_t4 l_t5 l_all vin vss driver_nand5 wn=1.2u wp=2.4u
@@ -118,16 +118,19 @@ xref vin vss nbias vref vbn clamp_reference
 
 
 * stagger tap
-* The rppd and cmim hold the spread of the hv inverters over corners to about
-* 0.6 to 0.45 ns of a 0.5 ns tap. The rppd that feeds the next slice's cmim is
-* drawn at this slice's far edge, so the net that crosses the boundary is a
-* short stub on the cmim node. The last slice's rppd ends open.
+* The cmim is large and the rppd short, and both inverters are strong, so the
+* wiring of a drawn slice (tens of fF on each tap node) moves a tap by a fifth
+* at most. The rppd that feeds the next slice's cmim is drawn at this slice's
+* right edge, so the net that crosses the boundary is short. The last slice's
+* rppd ends open.
 .subckt slice_tap rc a next copy vin vss
-xc rc vss cap_cmim w=5u l=5u
-xa rc a vin vss driver_inv wn=1.2u wp=2.8u
+xc rc vss cap_cmim w=10u l=10u
+* 150 fF
+xa rc a vin vss driver_inv wn=6u wp=14u
 * PMOS sized so rising and falling taps match at ss and ff
-xb a b vin vss driver_inv wn=4u wp=8u
-xr b next vss rppd w=0.5u l=9.5u
+xb a b vin vss driver_inv wn=16u wp=32u
+xr b next vss rppd w=0.5u l=2.6u
+* 1.4 kohm, sets 0.5 ns at typical
 
 * copy tap for the shared gates
 * A minimum inverter keeps the tap's load small, the second drives the long line.

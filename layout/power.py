@@ -582,7 +582,7 @@ class Block:
         self.track_y = track_y
         for lo, hi, net in intervals:
             if net in getattr(self, "probes", ()):
-                self.probe_at[net] = (lo, track_y[net])
+                self.probe_at[net] = (lo + 0.25, track_y[net])
         return y0 + 0.5 + TRACK * max(len(tracks), 1)
 
 
@@ -709,11 +709,23 @@ def main(path):
             inst, nodes, model, _ = by_name[name]
             cell = high if model == "high_slice" else low
             mapping = dict(zip(cell.all_ports, nodes))
-        top.insert(db.DCellInstArray(cell.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+        # Low slices are mirrored, so that their chain also runs towards the middle
+        # and leaves each slice next to the one it feeds.
+        if cell is low:
+            top.insert(db.DCellInstArray(cell.cell.cell_index(),
+                                         db.DTrans(db.DTrans.M90, db.DVector(x + cell.width, 0))))
+
+            def place(px, x=x, cell=cell):
+                return x + cell.width - px
+        else:
+            top.insert(db.DCellInstArray(cell.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+
+            def place(px, x=x):
+                return x + px
         for port, px in cell.port_x.items():
-            stubs.append((mapping[port], x + px, cell.top, "m3", 0.0))
+            stubs.append((mapping[port], place(px), cell.top, "m3", 0.0))
         for port, (px, py) in cell.probe_at.items():
-            labels[mapping[port]] = (x + px, py)
+            labels[mapping[port]] = (place(px), py)
         x += cell.width + 1.0
     router = Block.__new__(Block)
     router.canvas = canvas
