@@ -67,11 +67,12 @@ xh_go pwm_v gn5_off ls_none en_v h_go_b vin vss driver_nand4 wn=3.2u wp=1.2u
 
 * delay high side turn-on
 * Only the rising edge is delayed, so turn-off is immediate and a pulse
-* shorter than the delay is swallowed. The rppd is half the driver's 8 um,
-* because the chain reaches the first slice through two more inverters.
-xh_dr h_go_b h_dly vss rppd w=0.5u l=4u
+* shorter than the delay is swallowed. The rppd is a quarter of the driver's
+* 8 um, because the chain reaches the first slice through two more inverters
+* and a long wire.
+xh_dr h_go_b h_dly vss rppd w=0.5u l=2u
 xh_dc h_dly vss cap_cmim w=5u l=5u
-xh_dead h_go_b h_dly h_on vin vss driver_nor2 wn=0.6u wp=4.8u
+xh_dead h_go_b h_dly h_on vin vss driver_nor2 wn=1.2u wp=9.6u
 xh_a0 h_on h_a0 vin vss driver_inv wn=6u wp=14u
 xh_b0 h_a0 h_b0 vin vss driver_inv wn=16u wp=32u
 * drives the first slice's tap cmim at the far end of the row
@@ -87,7 +88,7 @@ xh_single h_all h_s vin vss driver_inv wn=4u wp=8u
 xl_go pwm_v hs5_on hs_some armed_b l_go vin vss driver_nor4 wn=0.6u wp=9.6u
 
 * delay low side turn-on
-xl_dr l_go l_dly vss rppd w=0.5u l=4u
+xl_dr l_go l_dly vss rppd w=0.5u l=2u
 xl_dc l_dly vss cap_cmim w=5u l=5u
 xl_dead l_go l_dly l_a0 vin vss driver_nand2 wn=12u wp=6u
 xl_b0 l_a0 l_b0 vin vss driver_inv wn=16u wp=32u
@@ -129,8 +130,8 @@ xc rc vss cap_cmim w=10u l=10u
 xa rc a vin vss driver_inv wn=6u wp=14u
 * PMOS sized so rising and falling taps match at ss and ff
 xb a b vin vss driver_inv wn=16u wp=32u
-xr b next vss rppd w=0.5u l=2.6u
-* 1.4 kohm, sets 0.5 ns at typical
+xr b next vss rppd w=0.5u l=2.9u
+* 1.5 kohm, sets 0.5 ns at typical
 
 * copy tap for the shared gates
 * A minimum inverter keeps the tap's load small, the second drives the long line.
@@ -167,10 +168,10 @@ xseg vin vss lx ls gate low_segment
 * 1 V the taps and the select are undefined and the stage reads a mid-level
 * input as on.
 .subckt driver_out own single y sel selb dis vin vss
-xown own m sel selb vin vss driver_tg wn=0.6u wp=1.2u
-xsingle single m selb sel vin vss driver_tg wn=0.6u wp=1.2u
-xnor m dis y vin vss driver_nor2 wn=1.2u wp=4.8u
-* drives about 30 fF of segment buffer, series PMOS doubled
+xown own m sel selb vin vss driver_tg wn=1.2u wp=2.4u
+xsingle single m selb sel vin vss driver_tg wn=1.2u wp=2.4u
+xnor m dis y vin vss driver_nor2 wn=3u wp=12u
+* drives the segment buffer and about 100 fF of slice wiring
 .ends driver_out
 
 * inverter

@@ -569,12 +569,21 @@ class Block:
         intervals += quiet
         if quiet_tracks:
             tracks += [0.0] * (2 * len(quiet_tracks) + 1)
-        track_y = {net: y0 + 0.5 + TRACK * t for net, t in assign.items()}
+        # supply and lx straps, 2.4 um wide, under the signal tracks
+        straps = [net for net in getattr(self, "straps", ()) if net in assign]
+        for net in straps:
+            del assign[net]
+        offset = 6 * len(straps)
+        track_y = {net: y0 + 0.5 + TRACK * (t + offset) for net, t in assign.items()}
+        for k, net in enumerate(straps):
+            track_y[net] = y0 + 0.5 + TRACK * (6 * k + 2.5)
+        tracks += [0.0] * offset
         for lo, hi, net in intervals:
             ty = track_y[net]
             if hi - lo < 0.5:
                 hi = lo + 0.5
-            canvas.box("m2", lo - 0.2, ty - WIRE / 2, hi + 0.2, ty + WIRE / 2)
+            half = 1.2 if net in straps else WIRE / 2
+            canvas.box("m2", lo - 0.2, ty - half, hi + 0.2, ty + half)
             if net in trunk_x:
                 canvas.square("via2", trunk_x[net], ty, VIA / 2)
                 self.trunk_ys.setdefault(net, []).append(ty)
@@ -730,6 +739,7 @@ def main(path):
     router = Block.__new__(Block)
     router.canvas = canvas
     router.sparse = {n for item in slices for n in item[1][3:5]}
+    router.straps = POWER
     end = router.channel(stubs, {}, {}, 0, row_top + 0.5)
     print("power: %.1f x %.1f um" % (x, end + 1.0))
 
