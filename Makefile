@@ -37,5 +37,9 @@ build/power.gds: layout/power.py cells/power.sp
 	mkdir -p build
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/power.py $@
 
+# picture of the drawn cell for the documents
+doc/power_layout.png: build/power.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py build/power.gds $@
+
 clean:
 	rm -rf build
