@@ -11,7 +11,7 @@ xen_rail en_mid vlogic vss vss sg13_hv_nmos w=2u l=0.45u
 xen_load1 en_x vss en_load vin sg13_hv_pmos w=0.3u l=3u
 xen_load2 en_load vss vin vin sg13_hv_pmos w=0.3u l=3u
 xen_cap vin en_x cap_cmim w=4u l=4u
-xen_inv en_x en_v vin vss driver_inv wn=0.6u wp=1.2u
+xen_inv en_x en_v vin vss driver_inv wn=2u wp=4u
 xen_dis en_v dis vin vss driver_inv wn=2u wp=4u
 * dis runs along the whole row to ten output NORs
 
@@ -21,14 +21,14 @@ xst_rail st_mid vlogic vss vss sg13_hv_nmos w=2u l=0.45u
 xst_load1 st_x vss st_load vin sg13_hv_pmos w=0.3u l=3u
 xst_load2 st_load vss vin vin sg13_hv_pmos w=0.3u l=3u
 xst_cap vin st_x cap_cmim w=4u l=4u
-xst_inv st_x st_v vin vss driver_inv wn=0.6u wp=1.2u
+xst_inv st_x st_v vin vss driver_inv wn=2u wp=4u
 
 * retime stagger while both chains are idle
 * Every mux input is at its off level then, so a select change can't glitch a
 * segment. The select reaches the muxes at least three gates after the idle
 * detectors fall, later than the single-mode lines return to their off level.
-xboth hs_some ls_some both_off vin vss driver_nor2 wn=0.6u wp=2.4u
-xboth_inv both_off both_on vin vss driver_inv wn=0.6u wp=1.2u
+xboth hs_some ls_some both_off vin vss driver_nor2 wn=1.8u wp=7.2u
+xboth_inv both_off both_on vin vss driver_inv wn=2u wp=4u
 xst_pass st_v st_n both_off both_on vin vss driver_tg wn=0.6u wp=1.2u
 xst_hold sel st_n both_on both_off vin vss driver_tg wn=0.6u wp=1.2u
 xst_selb st_n selb vin vss driver_inv wn=2u wp=4u
@@ -36,34 +36,35 @@ xst_sel selb sel vin vss driver_inv wn=2u wp=4u
 * sel and selb run along the whole row to ten muxes
 
 * buffer pwm
-xpwm_b pwm pwm_b vin vss driver_inv wn=0.6u wp=1.2u
-xpwm_v pwm_b pwm_v vin vss driver_inv wn=1.2u wp=2.4u
+xpwm_b pwm pwm_b vin vss driver_inv wn=2u wp=4u
+xpwm_v pwm_b pwm_v vin vss driver_inv wn=4u wp=8u
 
 * sense last low-side gate
 * A strong NMOS against a weak PMOS trips just above the NMOS threshold, so
 * gn5_off rises only once the switch is off.
-xsn_n gn5_off gn5 vss vss sg13_hv_nmos w=8u l=0.45u
-xsn_p gn5_off gn5 vin vin sg13_hv_pmos w=1.2u l=0.8u
+xsn_n gn5_off gn5 vss vss sg13_hv_nmos w=24u l=0.45u ng=3
+xsn_p gn5_off gn5 vin vin sg13_hv_pmos w=3.6u l=0.8u
 
 * sense last high-side gate
 * Mirror of the above, so hs5_on falls only once gp5 is within a PMOS threshold
 * of vin, above the turn-off clamp level.
-xsp_p hs5_on gp5 vin vin sg13_hv_pmos w=10u l=0.4u
-xsp_n hs5_on gp5 vss vss sg13_hv_nmos w=0.4u l=0.8u
+xsp_p hs5_on gp5 vin vin sg13_hv_pmos w=30u l=0.4u ng=3
+xsp_n hs5_on gp5 vss vss sg13_hv_nmos w=1.2u l=0.8u
 
 * arm low side after the first high-side pulse
-xarm armed_b dis armed vin vss driver_nor2 wn=0.6u wp=2.4u
-xarm_b armed h_b0 armed_b vin vss driver_nor2 wn=0.6u wp=2.4u
+xarm armed_b dis armed vin vss driver_nor2 wn=1.8u wp=7.2u
+xarm_b armed h_b0 armed_b vin vss driver_nor2 wn=1.8u wp=7.2u
 
 * detect active taps
 * Each input is a tap's own buffered copy, so the long lines from the slices
-* load no tap.
-xh_some h_t1 h_t2 h_t3 h_t4 h_t5 hs_some vin vss driver_nand5 wn=1.2u wp=0.6u
-xl_some l_t1 l_t2 l_t3 l_t4 l_t5 ls_some vin vss driver_nand5 wn=1.2u wp=0.6u
-xl_none ls_some ls_none vin vss driver_inv wn=0.6u wp=1.2u
+* load no tap. The gates of the middle block are three times the driver's,
+* because each of their outputs carries 100 to 200 fF of wiring in the drawn cell.
+xh_some h_t1 h_t2 h_t3 h_t4 h_t5 hs_some vin vss driver_nand5 wn=3.6u wp=1.8u
+xl_some l_t1 l_t2 l_t3 l_t4 l_t5 ls_some vin vss driver_nand5 wn=3.6u wp=1.8u
+xl_none ls_some ls_none vin vss driver_inv wn=2u wp=4u
 
 * start high side once the low side is off
-xh_go pwm_v gn5_off ls_none en_v h_go_b vin vss driver_nand4 wn=3.2u wp=1.2u
+xh_go pwm_v gn5_off ls_none en_v h_go_b vin vss driver_nand4 wn=9.6u wp=3.6u
 
 * delay high side turn-on
 * Only the rising edge is delayed, so turn-off is immediate and a pulse
@@ -72,7 +73,7 @@ xh_go pwm_v gn5_off ls_none en_v h_go_b vin vss driver_nand4 wn=3.2u wp=1.2u
 * and a long wire.
 xh_dr h_go_b h_dly vss rppd w=0.5u l=2u
 xh_dc h_dly vss cap_cmim w=5u l=5u
-xh_dead h_go_b h_dly h_on vin vss driver_nor2 wn=1.2u wp=9.6u
+xh_dead h_go_b h_dly h_on vin vss driver_nor2 wn=2.4u wp=19.2u
 xh_a0 h_on h_a0 vin vss driver_inv wn=6u wp=14u
 xh_b0 h_a0 h_b0 vin vss driver_inv wn=16u wp=32u
 * drives the first slice's tap cmim at the far end of the row
@@ -80,12 +81,12 @@ xh_b0 h_a0 h_b0 vin vss driver_inv wn=16u wp=32u
 * merge high-side taps for single-segment mode
 * The line is active while any tap is, so every segment turns on at tap 1 and
 * off at tap 5.
-xh_all h_t1 h_t2 h_t3 h_t4 h_t5 h_all vin vss driver_nand5 wn=1.2u wp=2.4u
+xh_all h_t1 h_t2 h_t3 h_t4 h_t5 h_all vin vss driver_nand5 wn=3.6u wp=7.2u
 xh_single h_all h_s vin vss driver_inv wn=4u wp=8u
 * drives five muxes along half the row
 
 * start low side once the high side is off
-xl_go pwm_v hs5_on hs_some armed_b l_go vin vss driver_nor4 wn=0.6u wp=9.6u
+xl_go pwm_v hs5_on hs_some armed_b l_go vin vss driver_nor4 wn=1.8u wp=28.8u
 
 * delay low side turn-on
 xl_dr l_go l_dly vss rppd w=0.5u l=2u
@@ -94,7 +95,7 @@ xl_dead l_go l_dly l_a0 vin vss driver_nand2 wn=12u wp=6u
 xl_b0 l_a0 l_b0 vin vss driver_inv wn=16u wp=32u
 
 * merge low-side taps for single-segment mode
-xl_all l_t1 l_t2 l_t3 l_t4 l_t5 l_all vin vss driver_nand5 wn=1.2u wp=2.4u
+xl_all l_t1 l_t2 l_t3 l_t4 l_t5 l_all vin vss driver_nand5 wn=3.6u wp=7.2u
 xl_single l_all l_s vin vss driver_inv wn=4u wp=8u
 
 * high-side slices, chain from the far end towards the middle
