@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
-.PHONY: all typical check test signoff mismatch plots clean
+.PHONY: all typical check test signoff mismatch plots layout clean
 
 all: typical
 
@@ -32,6 +32,17 @@ mismatch:
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
 	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
+
+# power cell drawn with the kit's PCells
+layout: build/power.gds
+
+build/power.gds: layout/power.py cells/power.sp
+	mkdir -p build
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/power.py $@
+
+# picture of the drawn cell for the documents
+doc/power_layout.png: build/power.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py build/power.gds $@
 
 clean:
 	rm -rf build
