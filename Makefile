@@ -22,8 +22,11 @@ check: test signoff
 test:
 	python3 -m pytest -q measure
 
-signoff:
-	signoff run $(CONFIG)
+# Run every configuration, then fail if any of them failed.
+signoff: layout
+	status=0; \
+	for config in $(CONFIG) signoff/power.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
 # steady bench in 30 mismatch samples at tt and 3.0 V
 mismatch:

@@ -57,7 +57,7 @@ The bounce bench reads the die ground in the fourth PWM period, after a search o
 
 The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp. In the ss_cold waveform of the CI run of a0a3774 the bias currents are within 1.3 % of their final values at the end of the ramp, and the first period after it is 119.3 ns against 120.9 ns.
 
-Rows of the model, the controller and the transistor calibration have no bench yet. A first cut of the drawn power cell exists on the branch `power-layout` only: it passes DRC and LVS, but its tap wiring makes the stagger about three times too long, so it does not replace the schematic yet. `signoff/pending` lists each open row and part with its reason.
+Rows of the model, the controller and the transistor calibration have no bench yet. The drawn power cell (`layout/power.py`, `doc/power_layout.png`) passes DRC and LVS in `signoff/power.toml`, but its extracted dead time is still too long (3.7 / 2.4 ns at tt, 5.4 / 3.3 ns at ss_cold, against 0.7 to 3 ns), so it does not replace the schematic of the driver and the stage yet. `doc/crossings.rst` records one run of each block's shortest bench at the crossings of the corners, the converter's loop gain by injection, a sweep of the PWM pulse width and the bounce at other dead times, with the misses found there. `signoff/pending` lists each open row and part with its reason.
 
 ## Using it
 
@@ -75,7 +75,7 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
     make check
 
-`make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It needs these tools on the PATH: `signoff` (the sign-off command, which runs every bench at every corner and judges each row), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+`make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It runs `signoff run` on `signoff/kolpa.toml` and on `signoff/power.toml` (after `make layout` has drawn the power cell), and fails if either fails. It needs these tools: `signoff` (the sign-off command, which runs every bench at every corner and judges each row, and runs DRC, LVS and extraction of the drawn cell), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 One whole CI run took 56 minutes of wall time on this machine (8 cores) with KLU in the converter benches, and the run of e6e759d, without KLU and with other work on the machine, took about 75 minutes, against the 30 minutes aimed at. A start-up run takes about 25 CPU minutes and a bounce run about 13, because the step limits that keep Newton from running away set most of their time points (`doc/notes/time-step-collapse.md`).
 
