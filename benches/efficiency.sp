@@ -72,16 +72,17 @@ echo "trim_code = $code"
 
 * find the operating point at 30 mA, enabled at that code
 * The run is read from its own operating point, because the 60 kHz zeros of the network leave a
-* tail of several microseconds after any mismatch between the precharge and that point. Keep the
-* step at 0.2 ns, as in the steady bench. At 0.3 ns Newton ran away at the sawtooth's reset latch
-* and the run stopped (doc/notes/time-step-collapse.md).
+* tail of several microseconds after any mismatch between the precharge and that point. Cap the
+* step at 0.15 ns, as in the start-up bench. At 0.3 ns Newton ran away at the sawtooth's reset
+* latch, and at 0.2 ns the tt run stopped at 1.86 us of its last pass once the clamp reference had
+* its headroom fix (doc/notes/time-step-collapse.md).
 alter vc0 dc = $code % 2
 alter vc1 dc = floor($code/2) % 2
 alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.2n 1.5u 0 0.2n
+tran 0.15n 1.5u 0 0.15n
 meas tran verr_found avg v(xb.xk.verr) from=0.9u to=1.5u
 meas tran inn_found avg v(xb.xk.inn) from=0.9u to=1.5u
 let vset_found = 2*inn_found
@@ -100,7 +101,7 @@ alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.2n 2.0u 0 0.2n
+tran 0.15n 2.0u 0 0.15n
 let vcap = v(vout) - v(xb.xf.nc)
 let iind = -i(bpre)
 let iload = 0*time + 30m

@@ -396,3 +396,20 @@ review itself. The figures in the last column come from the runs named there.
        and the bounce figures were set with (doc/notes/clamp-reference-headroom.md).
      - ``clamp_reference_phase_margin`` and ``clamp_reference_startup`` at every corner; the
        loop bench fails when rtop misses vref by 30 mV.
+   * - 47
+     - At ff -20 C and 3.3 V a 5 ns PWM pulse ends while the fifth high-side segment is still in
+       its turn-on clamp. The gp5 sense trips near that clamp level there, so the low side turns
+       on with 0.53 ns of overlap.
+     - high
+     - Not mended yet. The sense must report the segment on at the turn-on clamp level at every
+       corner, or the low side must wait for every segment's clamp to end.
+     - Open (``driver_pulse_sweep``), run once in doc/crossings.rst.
+   * - 48
+     - At the crossings the driver's taps leave their window: 0.719 to 0.767 ns at ss 85 C and
+       2.4 V, 0.383 to 0.393 ns at ff -20 C and 3.3 V, and the rising dead time reaches 3.25 ns at
+       ss 85 C and 2.4 V.
+     - medium
+     - Not mended yet. The tap's inverters are slowest with slow transistors when hot and fastest
+       with fast transistors when cold, and the locked corners pair slow with cold and fast with
+       hot, so the tap was sized inside a narrower spread.
+     - Open (``crossings``), run once in doc/crossings.rst.

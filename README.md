@@ -20,44 +20,48 @@ The clamp reference of the high-side segments is vref over rppd, set inside the 
 
 ## Results
 
-Every figure below is from the schematic (transistor level with estimated wire loads), made by the runs named under the table (`build/signoff/kolpa/report.json` and the run logs beside it). No figure comes from an extracted layout yet, because the power cell is not drawn, so the extracted column that the bounce and efficiency rows will need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency.
+Every figure below is from the schematic (transistor level with estimated wire loads), made by the runs named under the table. No figure comes from an extracted layout yet: the drawn power cell does not replace the schematic of the driver and the stage, because its extracted dead time is still too long, so the extracted column that the bounce and efficiency rows need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency. Each output and efficiency figure is read from a run that starts at the operating point that a first run found (`doc/notes/steady-start-tail.md`).
 
 The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers and no clamp, on the same board) is the comparison that single-segment mode can't flatter. Its figures come from `signoff sim signoff/kolpa.toml plain` at the three corners, because the sign-off runs only benches that hold a row.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output at 5 / 50 mA, 2.4 V in (V) | 1.176 to 1.224 | 1.201 / 1.189 | 1.202 / 1.191 | 1.199 / 1.186 |
-| Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.200 / 1.191 | 1.200 / 1.193 | 1.199 / 1.188 |
-| Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.182 to 1.203 | | |
-| Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 9.9 / 7.7 | 9.0 / 6.2 | 11.3 / 9.5 |
-| Efficiency at 30 mA, 3.0 V (%) | at least 70 | 74.7 | 74.8 | 74.1 |
+| Output at 5 / 50 mA, 2.4 V in (V) | 1.176 to 1.224 | 1.2015 / 1.2004 | 1.2010 / 1.1999 | 1.2012 / 1.1998 |
+| Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.2010 / 1.2000 | 1.2006 / 1.2002 | 1.2008 / 1.2004 |
+| Output drift beside those figures, largest (mV/us) | | 0.77 | 0.72 | 1.03 |
+| Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.1952 to 1.2034 | | |
+| Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 10.3 / 7.5 | 9.4 / 6.7 | 11.2 / 8.4 |
+| Efficiency at 30 mA, 3.0 V (%) | at least 70 | 75.2 | 75.3 | 74.3 |
 | Controller current, 3.3 V, no load (mA) | at most 1 | 0.670 | | |
-| Bounce ratio at 50 mA, worse edge (%) | at most 70 | 54.1 | 52.0 | 54.9 |
-| Bounce ratio at 50 mA, rising / falling edge (%) | rising at most 70 | 40.7 / 54.1 | 52.0 / 50.8 | 54.7 / 54.9 |
-| Bounce ratio, 5 mismatch samples (%) | at most 70 | 53.4 to 54.8 | | |
-| Die ground, five-segment mode, 50 mA, rising / falling (mV) | | 60.9 / 134.4 | 47.0 / 92.2 | 86.6 / 146.0 |
-| Die ground, single-segment mode, 50 mA, rising / falling (mV) | | 149.5 / 248.4 | 90.4 / 181.5 | 158.3 / 266.1 |
+| Bounce ratio at 50 mA, worse edge (%) | at most 70 | 54.8 | 48.1 | 56.5 |
+| Bounce ratio at 50 mA, rising / falling edge (%) | rising at most 70 | 40.7 / 54.8 | 43.5 / 48.1 | 56.5 / 54.7 |
+| Bounce ratio, 5 mismatch samples (%) | at most 70 | 53.5 to 55.2 | | |
+| Die ground, five-segment mode, 50 mA, rising / falling (mV) | | 61.1 / 134.3 | 46.6 / 92.1 | 87.4 / 146.0 |
+| Die ground, single-segment mode, 50 mA, rising / falling (mV) | | 150.1 / 245.3 | 107.2 / 191.4 | 154.7 / 267.1 |
 | Die ground, plain single-switch stage, 50 mA, rising / falling (mV) | | 135.6 / 184.1 | 180.1 / 174.4 | 188.2 / 198.9 |
 | Five-segment over plain stage, rising / falling (%) | | 45 / 73 | 26 / 53 | 46 / 73 |
-| Bounce ratio at no load, rising / falling edge (%) | | 64.2 / 71.0 | 35.0 / 46.5 | 69.3 / 27.2 |
+| Bounce ratio at no load, rising / falling edge (%) | | 64.2 / 71.1 | 34.7 / 45.8 | 69.6 / 27.0 |
 | Error amplifier loop phase margin (deg) | at least 60 | 100.0 | 96.6 | 101.9 |
 | Reference-current loop phase margin (deg) | at least 60 | 87.4 | 87.8 | 87.0 |
+| Clamp reference loop phase margin (deg) | at least 60 | 89.8 | 90.4 | 89.8 |
+| Clamp current settling after a 100 ns ramp (us) | at most 0.43 | 0.20 | 0.26 | 0.16 |
 | Bias / sawtooth settling after the supply ramp (us) | at most 10 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Start-up branch current after settling (pA) | | 5.4 | 3.7 | 16.2 |
+| Start-up branch current after settling (pA) | | 5.5 | 3.7 | 12.7 |
 | Sawtooth bottom / top (V) | | 0.439 / 0.772 | 0.437 / 0.759 | 0.443 / 0.778 |
-| Untrimmed sawtooth frequency (MHz) | | 10.24 | 8.27 | 12.63 |
+| Untrimmed sawtooth frequency (MHz) | | 10.24 | 8.27 | 12.62 |
 | lx pulses without vlogic | 0 | 0 | 0 | 0 |
-| Shortest dead time, en and stagger toggled (ns) | at least 0.7 | 1.36 | 1.88 | 1.29 |
-| Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.478 |
-| Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.79 / 2.00 | 1.58 / 1.33 |
+| Shortest dead time, en and stagger toggled (ns) | at least 0.7 | 1.34 | 1.90 | 1.29 |
+| Shortest dead time, vref or avin at 0 (ns) | at least 0.7 | 1.18 | 1.78 | 1.17 |
+| Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.477 |
+| Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.77 / 2.00 | 1.58 / 1.33 |
 
-Runs: the sign-off through `.ci/run` in a fresh clone of commit e6e759d on 2026-12-23, except the start-up rows (bias and sawtooth settling, start-up branch current, sawtooth bottom and top, untrimmed frequency). Those come from the CI run of commit a0a3774, because in the run of e6e759d the three start-up runs reached the 30-minute limit of a run while the machine carried other work, and the start-up bench has been unchanged since a0a3774. That bench now has 45 minutes a run. The run of e6e759d ended SIGNOFF FAIL on the start-up time-outs alone. Every other run reached its end, every row that it measured was met or is a stretch row, and the planted fault was caught. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. The efficiency and sequencing benches now take smaller steps, after Newton run-aways stopped their runs (doc/notes/time-step-collapse.md).
+Runs: the sign-off through `.ci/run` in a fresh clone of commit 5e1ef7a on 2026-12-23 and 24, except where named here. In that run the efficiency run at tt stopped with a time step too small at 1.86 us of its last pass, so the sign-off ended SIGNOFF FAIL on that run alone. The efficiency bench now steps at 0.15 ns, and its row comes from `signoff sim signoff/kolpa.toml efficiency --corner tt,ss_cold,ff_hot` with that step, where every corner ran to its end (75.16, 75.25 and 74.30 %). No whole CI run of that change fitted in the session. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. In the CI run the drift beside the mismatch samples' outputs reached 2.05 mV/us.
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
 The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp. In the ss_cold waveform of the CI run of a0a3774 the bias currents are within 1.3 % of their final values at the end of the ramp, and the first period after it is 119.3 ns against 120.9 ns.
 
-Rows of the model, the controller and the transistor calibration have no bench yet. The drawn power cell (`layout/power.py`, `doc/power_layout.png`) passes DRC and LVS in `signoff/power.toml`, but its extracted dead time is still too long (3.7 / 2.4 ns at tt, 5.4 / 3.3 ns at ss_cold, against 0.7 to 3 ns), so it does not replace the schematic of the driver and the stage yet. `doc/crossings.rst` records one run of each block's shortest bench at the crossings of the corners, the converter's loop gain by injection, a sweep of the PWM pulse width and the bounce at other dead times, with the misses found there. `signoff/pending` lists each open row and part with its reason.
+Rows of the model, the controller and the transistor calibration have no bench yet. The drawn power cell (`layout/power.py`, `doc/power_layout.png`) ended SIGNOFF PASS in `signoff/power.toml` in the CI run of 5e1ef7a (no DRC error, LVS match, extracted shortest tap 0.470 to 0.678 ns). Its extracted dead time is still too long (3.73 / 2.40 ns at tt, 5.38 / 3.34 ns at ss_cold, 3.39 / 2.17 ns at ff_hot, rising / falling, against 0.7 to 3 ns), so it does not replace the schematic of the driver and the stage yet. `doc/crossings.rst` records one run of each block's shortest bench at the crossings of the corners, the converter's loop gain by injection, a sweep of the PWM pulse width and the bounce at other dead times, with the misses found there. `signoff/pending` lists each open row and part with its reason.
 
 ## Using it
 
@@ -65,11 +69,11 @@ The converter is the subcircuit `kolpa` in `cells/kolpa.sp`, with one leaf block
 
 The pins are listed in `doc/datasheet.rst`. The die ground pin is named `vss` in every netlist, because ngspice joins a node called `gnd` to node 0 even as a subcircuit port.
 
-Run the typical-corner benches and print their figures (about 30 minutes, set by the start-up run):
+Run the typical-corner benches and print their figures (the start-up run, about 27 CPU minutes, sets the time):
 
     make
 
-`make` prints the table and exits with the status of `signoff sim`, which is 1 while a row misses its limit at tt. Every tt row passed in the CI run named above, but `make` itself was not run on this commit.
+`make` prints the table and exits with the status of `signoff sim`, which is 1 while a row misses its limit at tt. `make` itself was not run on this commit.
 
 Run the tests, the measurement unit tests and the whole sign-off:
 
@@ -77,7 +81,7 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 `make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It runs `signoff run` on `signoff/kolpa.toml` and on `signoff/power.toml` (after `make layout` has drawn the power cell), and fails if either fails. It needs these tools: `signoff` (the sign-off command, which runs every bench at every corner and judges each row, and runs DRC, LVS and extraction of the drawn cell), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-One whole CI run took 56 minutes of wall time on this machine (8 cores) with KLU in the converter benches, and the run of e6e759d, without KLU and with other work on the machine, took about 75 minutes, against the 30 minutes aimed at. A start-up run takes about 25 CPU minutes and a bounce run about 13, because the step limits that keep Newton from running away set most of their time points (`doc/notes/time-step-collapse.md`).
+The CI run of 5e1ef7a took about 104 minutes of wall time on this machine (8 cores), against the 30 minutes aimed at: about 88 for `signoff/kolpa.toml` and 16 for `signoff/power.toml`. Each steady load is now read from its own run after a run that finds its operating point, and the step limits that keep Newton from running away set most of the time points (`doc/notes/time-step-collapse.md`). A steady run takes about 20 CPU minutes and a start-up run about 27.
 
 ## Documents
 

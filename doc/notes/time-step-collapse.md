@@ -42,6 +42,8 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | sequencing, tt, no KLU (CI of a0a3774) | step limit 0.5 ns | stops at 3.130 us at node xbond.nv |
 | efficiency, every corner, the CI decks of a0a3774 | step limit 0.2 ns | each runs to its end (74.7, 74.8 and 74.1 % at tt, ss_cold and ff_hot) |
 | sequencing, every corner, the CI decks of a0a3774 | step limit 0.25 ns | each runs to its end, about 220 s each |
+| efficiency, tt, with the found operating point and the clamp reference fix (CI of 5e1ef7a) | step limit 0.2 ns | stops at 1.857 us of its last pass at node vref |
+| efficiency, every corner, the same deck | step limit 0.15 ns | each runs to its end (75.16, 75.25 and 74.30 % at tt, ss_cold and ff_hot) |
 
 The two stops of the CI of a0a3774 were traced with the same evaluation log. In the efficiency run the first wild iterate is again the sawtooth's reset latch (`xpq3`, `xpq4` at 7.6 V, then 19 V on the next attempt), and within that attempt the whole die moves by about 25 V and the iterate reaches 1.5e7 V before the model returns NaN. In the sequencing run it starts at the floating stack nodes of the clamp sinks and pull-ups in the high-side segments (`xsf1`/`xsf2`, `xpd1`/`xpd2`, `xdn1`/`xdn2` at -7 to -41 V). Neither involves the clamp reference or the vref pin: vref is named because it is the first node that ngspice checks. The clamp reference changed the circuit, which moved the stops, as any change can.
 
@@ -51,4 +53,4 @@ Earlier settings tried on the steady run, with the same outcome: gear with relto
 
 ## Fix and open items
 
-The steady and efficiency benches limit their step to 0.2 ns, the sequencing bench to 0.25 ns and the start-up bench to 0.15 ns. With these limits the efficiency and sequencing runs in the table reached their end at every corner, and every other run reached its end in the CI of a0a3774. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
+The steady bench limits its step to 0.2 ns, the efficiency bench to 0.15 ns, the sequencing bench to 0.25 ns and the start-up bench to 0.15 ns. With these limits the efficiency and sequencing runs in the table reached their end at every corner, and every other run reached its end in the CI of a0a3774. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
