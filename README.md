@@ -73,7 +73,7 @@ Run the typical-corner benches and print their figures (the start-up run, about 
 
     make
 
-`make` prints the table and exits with the status of `signoff sim`, which is 1 while a row misses its limit at tt. `make` itself was not run on this commit.
+`make` prints the table and exits with the status of `signoff sim`, which is 1 while a row misses its limit at tt. `make` ran in a fresh clone of commit 59699d7, exited 0 and printed its table, with every tt row met on the schematic (stretch rows aside).
 
 Run the tests, the measurement unit tests and the whole sign-off:
 
