@@ -5,7 +5,16 @@ TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference
 
 .PHONY: all typical check test signoff mismatch plots layout clean
 
+# Python environment from requirements.txt, first on the path of every recipe and post script
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 all: typical
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Print the table even when a row misses, then keep signoff's exit status.
 define simulate
@@ -14,25 +23,25 @@ define simulate
 endef
 
 # typical-corner benches, one table of figures
-typical:
+typical: $(VENV)/installed
 	$(call simulate,$(TYPICAL) --corner tt --samples 0,build/typical)
 
 check: test signoff
 
-test:
+test: $(VENV)/installed
 	python3 -m pytest -q measure
 
 # Run every configuration, then fail if any of them failed.
-signoff: layout
+signoff: layout $(VENV)/installed
 	status=0; \
 	for config in $(CONFIG) signoff/power.toml; do signoff run $$config || status=1; done; \
 	exit $$status
 
 # steady bench in 30 mismatch samples at tt and 3.0 V
-mismatch:
+mismatch: $(VENV)/installed
 	$(call simulate,steady --corner tt --samples 30 --at vdd=3.0,build/mismatch)
 
-plots:
+plots: $(VENV)/installed
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
 	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
 

@@ -45,14 +45,12 @@ def main(folders):
     runs = {}
     for folder in folders:
         for run in sorted(glob.glob(os.path.join(folder, "spec", "loop_injection", "*"))):
-            # a run whose post script was started by hand leaves post_by_hand.log
-            logs = [os.path.join(run, name) for name in ("post.log", "post_by_hand.log")]
-            logs = [log for log in logs if os.path.isfile(log)]
-            if not logs:
-                print(f"skipping {run}, it printed no figures")
-                continue
+            # a run without its figures fails, because a missing frequency can move the crossover
+            log = os.path.join(run, "post.log")
+            if not os.path.isfile(log):
+                raise waveform.WaveformError(f"{run}: no post.log, the run printed no figures")
             corner = os.path.basename(run).split("_finj_")[0]
-            figures = read_run(logs[0])
+            figures = read_run(log)
             runs.setdefault(corner, []).append(
                 (figures["injection_khz"], figures["loop_gain_db"], figures["phase_margin_deg"]))
     if not runs:

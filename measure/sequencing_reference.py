@@ -67,6 +67,14 @@ def overlap(time, high, low, vdd, window=MEASURED):
     return waveform.integral(time, both.astype(float), *window)
 
 
+def shortest(dead):
+    """Shortest dead time over the cases with vref or avin absent."""
+    missing = [case for case in ABSENT if case not in dead]
+    if missing:
+        raise waveform.WaveformError(f"no dead times for the {', '.join(missing)} case")
+    return min(dead[case].min() for case in ABSENT)
+
+
 def supply_vdd():
     value = os.environ.get("SIGNOFF_VDD")
     if not value:
@@ -98,7 +106,7 @@ def main():
         print(f"vbn_{case}_v = {data['v(xstage.vbn)'][inside].max():.4f}")
 
     print(f"pulses_expected = {expected}")
-    print(f"min_dead_ns = {1e9 * min(dead[case].min() for case in ABSENT):.4f}")
+    print(f"min_dead_ns = {1e9 * shortest(dead):.4f}")
 
 
 if __name__ == "__main__":

@@ -62,3 +62,22 @@ def test_waveform_without_a_probe_fails(tmp_path, monkeypatch):
     (tmp_path / "clamp_startup.txt").write_text(" time i(vprobe_f)\n0 1\n1e-9 2\n2e-9 3\n")
     with pytest.raises(waveform.WaveformError):
         clamp_startup.main()
+
+
+def write_run(folder, fast_tau, slow_tau):
+    time = np.linspace(99e-6, 103e-6, 40001)
+    after = np.maximum(time - 100e-6, 0)
+    fast = 100e-6 * (1 - np.exp(-after / fast_tau))
+    slow = 100e-6 * (1 - np.exp(-after / slow_tau))
+    rows = np.column_stack([time, fast, slow, np.full_like(time, 0.6), np.full_like(time, 0.6)])
+    header = " time i(vprobe_f) i(vprobe_s) v(xstage_f.xref.rtop) v(xstage_s.xref.rtop)"
+    np.savetxt(folder / "clamp_startup.txt", rows, header=header, comments="")
+
+
+def test_worst_ramp_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for fast_tau, slow_tau in ((100e-9, 50e-9), (50e-9, 100e-9)):
+        write_run(tmp_path, fast_tau, slow_tau)
+        clamp_startup.main()
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(printed["settle_us"]) == pytest.approx(0.1 * np.log(20), rel=0.01)

@@ -82,3 +82,37 @@ def test_missing_supply_or_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.0")
     with pytest.raises(waveform.WaveformError):
         sequencing_reference.main()
+
+
+def test_segment_order_does_not_pick_the_edge():
+    # the same delays with the segments in reverse order give the same dead times
+    forward = sequencing_reference.dead_times(*switching(), VDD)
+    time, high, low = switching(low_on=LOW_ON[::-1], high_on=HIGH_ON[::-1])
+    reverse = sequencing_reference.dead_times(time, high[::-1], low[::-1], VDD)
+    assert reverse == pytest.approx(forward, abs=2e-12)
+    # with the low gates turning off in reverse order the last one is still the first segment's
+    time, high, low = switching()
+    low = low[::-1]
+    high_first = sequencing_reference.dead_times(time, high, low, VDD)
+    assert high_first[0::2] == pytest.approx(np.full(4, 0.88e-9), abs=2e-12)
+
+
+def test_edge_times_last_and_first_in_both_orders():
+    time = np.linspace(0, 10e-9, 10001)
+    early = np.interp(time, [0, 2e-9, 2.2e-9], [VDD, VDD, 0])
+    late = np.interp(time, [0, 6e-9, 6.2e-9], [VDD, VDD, 0])
+    for gates in ([early, late], [late, early]):
+        last = sequencing_reference.edge_times(time, gates, 1.5, False, 0, 10e-9, "last")
+        first = sequencing_reference.edge_times(time, gates, 1.5, False, 0, 10e-9, "first")
+        assert last == pytest.approx(6.1e-9, abs=2e-12)
+        assert first == pytest.approx(2.1e-9, abs=2e-12)
+
+
+def test_shortest_over_absent_cases_in_both_orders():
+    short, long = np.array([1.2e-9, 1.5e-9]), np.array([1.8e-9, 2.0e-9])
+    assert sequencing_reference.shortest({"vref": short, "avin": long}) == pytest.approx(1.2e-9)
+    assert sequencing_reference.shortest({"vref": long, "avin": short}) == pytest.approx(1.2e-9)
+    # the normal case is not one of them
+    assert sequencing_reference.shortest({"normal": np.array([0.1e-9]), "vref": long, "avin": long}) == pytest.approx(1.8e-9)
+    with pytest.raises(waveform.WaveformError):
+        sequencing_reference.shortest({"vref": short})
