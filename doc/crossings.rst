@@ -663,9 +663,11 @@ Failed and skipped runs
        ``build/crossings/injection_ff3``.
    * - Figures of the 0.15 ns injection runs
      - The commands were stopped after the runs needed, to free cores, so signoff did not run the post
-       script for every run. Where ``post.log`` is missing, the same command was run by hand in the
-       run folder (``SIGNOFF_DIR=<run folder> SIGNOFF_FINJ=<Hz> python3 -m measure.loop_injection``,
-       kept as ``post_by_hand.log``).
+       script for every run. Where ``post.log`` is missing, the same command was run afterwards,
+       outside the sign-off, in the run folder (``SIGNOFF_DIR=<run folder> SIGNOFF_FINJ=<Hz> python3
+       -m measure.loop_injection``), and its output was kept under another name. The crossover script
+       now reads ``post.log`` alone and fails on a run folder without it, so such an output must be
+       written to ``post.log`` before the script is run again.
    * - ``loop_injection`` at ss_cold_3v3 2000 kHz, ff_hot_2v4 1000 kHz and ff_hot_2v4 near 250 kHz
      - Not run, to keep within the cores and time of these runs. The ss_cold_3v3 crossover is bracketed
        without 2000 kHz. The ff_hot_2v4 crossover lies below 500 kHz and is not measured.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second review of the plan followed. Each
-finding below is a case that was worked through by hand or in a rough transistor sketch, with its fix
+finding below is a case that was worked through step by step or in a rough transistor sketch, with its fix
 and the run that now covers it. Where the part that a finding guards is not built yet, the finding is
 held open in ``signoff/pending`` under the key given here.
 
@@ -23,16 +23,20 @@ held open in ``signoff/pending`` under the key given here.
      - high
      - Each high-side segment passes through a clamped state set by a replica bias (``stage``,
        ``clamp_reference``), so the current moves in five steps.
-     - ``bounce`` bench, each mode and edge, at 50 mA and at no load. The 0.7 and 3 ns dead-time
-       run is not made yet (``bounce_dead_time_sweep`` in the pending list).
+     - ``bounce`` bench, each mode and edge, at 50 mA. The dead-time runs were made once outside
+       the sign-off (``doc/crossings.rst``, schematic): 51.1 % with the dead time near 3 ns, and
+       58.0 % at the shortest dead time reached, 1.36 / 1.25 ns. The 0.7 ns case was not reached, so
+       it stays open (``bounce_dead_time_sweep``).
    * - 2
      - With VH - VL = 0.5 V and a 60 MHz amplifier, the amplifier's own loop inside the type-3
        network crosses near 1.4 MHz with about 38 degrees, and the converter oscillates.
      - high
      - VH - VL = 0.3 V, type-3 zeros near 60 kHz and poles near 3 and 6 MHz, C1 0.25 pF, and an
        amplifier GBW of 150 MHz or more.
-     - ``ea_phase_margin`` at every corner. The converter loop-gain injection runs at ss_cold 3.3 V
-       and ff_hot 2.4 V are not made yet (``converter_loop_injection``).
+     - ``ea_phase_margin`` at every corner. The converter loop gain by injection was run once
+       outside the sign-off (``doc/crossings.rst``, schematic): 1.11 MHz with 71.2 degrees at
+       ss_cold 3.3 V. At ff_hot 2.4 V both injected points were below 0 dB and the crossover below
+       500 kHz was not run (``converter_loop_injection``).
    * - 3
      - With vlogic absent or late, the vlogic-to-vin shifter holds a random state, ``en`` can read
        high while the amplifier sits at a rail, and the stage runs at full duty.
@@ -105,7 +109,9 @@ held open in ``signoff/pending`` under the key given here.
      - The bounce row names the extracted stage and drivers, but only the stage was to be drawn.
      - medium
      - ``driver`` and ``stage`` are drawn together as one cell.
-     - Not built yet (``stage_layout``).
+     - The cell ``power`` is drawn (``layout/power.py``) and ``signoff/power.toml`` passed DRC and
+       LVS in the CI run of 5e1ef7a. Its extracted dead time misses 0.7 to 3 ns, so it does not
+       replace the schematic in the converter benches yet (``stage_layout``).
    * - 15
      - The dead time had no reference points, and single-segment timing was open.
      - low
@@ -123,12 +129,15 @@ held open in ``signoff/pending`` under the key given here.
      - The shortest stagger and dead time come at ff, -20 C, 3.3 V, which no corner covers.
      - medium
      - That crossing is added for the driver, the bounce bench and the sawtooth.
-     - Not run yet (``crossings``).
+     - Each block's shortest bench was run once outside the sign-off at the crossings
+       (``doc/crossings.rst``, schematic). The driver misses its tap and dead-time rows at two of
+       them, and the bounce and start-up benches were not run there (``crossings``).
    * - 18
      - Very narrow and very wide PWM pulses can turn into a full-cycle high-side on.
      - medium
      - The driver is checked over the whole pulse range.
-     - Not run yet (``driver_pulse_sweep``).
+     - Run once outside the sign-off at ss 85 C 2.4 V and ff -20 C 3.3 V (``doc/crossings.rst``,
+       schematic). At ff -20 C 3.3 V a 5 ns pulse gives 0.53 ns of overlap (``driver_pulse_sweep``).
    * - 19
      - A change of ``stagger`` while running can collapse the dead time.
      - medium
@@ -298,9 +307,10 @@ review itself. The figures in the last column come from the runs named there.
      - A turn-off clamp below a fifth of the 66 mA edge moves the rest of the current at once,
        when all five segments enter the clamp together.
      - high
-     - The turn-off sink was raised to 1 mA, so the clamp is at or above a fifth at every corner
-       and lx stays up until the first release.
-     - ``bounce`` at every corner, clamp currents in ``doc/notes/bounce-five-steps.md``.
+     - The turn-off sink was raised to 1 mA. The clamp then carries 1.02 to 1.15 of a fifth at tt,
+       but its low end is 0.82 of a fifth at ss_cold and 0.83 at ff_hot
+       (``doc/notes/bounce-five-steps.md``, schematic).
+     - ``bounce`` at every corner. The low end stays open (``clamp_window``).
    * - 33
      - A turn-on clamp above 1.25 times a fifth lets four segments carry the whole edge current.
      - high
@@ -323,9 +333,10 @@ review itself. The figures in the last column come from the runs named there.
        no longer leave full drive at the same time, and a clamp below a fifth splits the
        single-segment edge into two steps.
      - high
-     - The turn-off clamp is kept at or above a fifth, so single-segment mode moves its current at
-       the release alone.
-     - ``bounce`` at every corner.
+     - The turn-off clamp is meant to stay at or above a fifth, so that single-segment mode moves
+       its current at the release alone. It is 0.82 and 0.83 of a fifth at its low end at ss_cold
+       and ff_hot (``doc/notes/bounce-five-steps.md``, schematic).
+     - ``bounce`` at every corner. Open (``clamp_window``).
    * - 37
      - The clamp windows shrink at bcs passives and grow at wcs against the lx edges.
      - medium
@@ -335,8 +346,10 @@ review itself. The figures in the last column come from the runs named there.
      - The OTA of the clamp reference may lose headroom at ss -20 C, and its stability and
        start-up are not shown.
      - medium
-     - Not run yet.
-     - Open (``clamp_reference_loop``).
+     - The headroom fix of row 46, and benches for the loop and the start-up.
+     - Rows ``clamp_reference_phase_margin`` (bench ``clamp_reference_loop``, 89.8 / 90.4 /
+       89.8 degrees at tt / ss_cold / ff_hot) and ``clamp_reference_startup`` (0.20 / 0.26 /
+       0.16 us), schematic, CI run of 5e1ef7a.
    * - 39
      - vbn is kicked by the sinks at each edge, so later segments see the earlier ones' kicks.
      - medium
@@ -356,7 +369,9 @@ review itself. The figures in the last column come from the runs named there.
      - A pulse shorter than the clamp windows leaves a segment clamped or turns a late segment on
        after the first tap has fallen.
      - medium
-     - Not run yet.
+     - Run once outside the sign-off (``doc/crossings.rst``, schematic). At ff -20 C 3.3 V a 5 ns
+       pulse ends while the fifth high-side segment is still clamped, and the switches overlap by
+       0.53 ns (row 47).
      - Open (``driver_pulse_sweep``).
    * - 43
      - The replicas, the longer clamped time and the always-on reference cost efficiency.
@@ -397,11 +412,11 @@ review itself. The figures in the last column come from the runs named there.
      - ``clamp_reference_phase_margin`` and ``clamp_reference_startup`` at every corner; the
        loop bench fails when rtop misses vref by 30 mV.
    * - 47
-     - At ff -20 C and 3.3 V a 5 ns PWM pulse ends while the fifth high-side segment is still in
-       its turn-on clamp. The gp5 sense trips near that clamp level there, so the low side turns
-       on with 0.53 ns of overlap.
+     - At ff -20 C and 3.3 V a 5 ns PWM pulse ends before the last tap, so every high-side segment
+       turns off from its clamp level. The gp5 sense trips while gp5 still sits at its turn-off
+       clamp level, so the low side turns on with 0.53 ns of overlap.
      - high
-     - Not mended yet. The sense must report the segment on at the turn-on clamp level at every
+     - Not mended yet. The sense must report the segment on at the turn-off clamp level at every
        corner, or the low side must wait for every segment's clamp to end.
      - Open (``driver_pulse_sweep``), run once in doc/crossings.rst.
    * - 48

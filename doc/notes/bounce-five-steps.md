@@ -36,6 +36,6 @@ Each segment's current just before lx moves, in five-segment mode at 50 mA, atte
 | ss_cold | 34.1 / 62.9 | 3.8 to 3.9 | 10.3 to 12.7 |
 | ff_hot | 30.9 / 66.7 | 6.0 to 7.4 | 11.1 to 16.0 |
 
-The architecture asks for 1.0 to 1.25 times a fifth of the edge current at every corner. The turn-on clamp gives 0.97 of a fifth at tt, 0.57 at ss_cold and up to 1.2 at ff_hot. The turn-off clamp gives up to 1.15, 1.0 and 1.2. The reference itself spreads by -8.5 % and +10 %. The rest of the spread is in the replica and in vbn, which moves by 40 to 70 mV at each edge while the sinks switch. At ss_cold the five turn-on clamps carry about 57 % of the rising-edge current, so lx stays on the body diode until the first release, and the rest moves in the five staggered releases. This window is not met, and it stands in `signoff/pending` under `clamp_window`.
+The architecture asks for 1.0 to 1.25 times a fifth of the edge current at every corner. The turn-on clamp gives 0.96 to 0.98 of a fifth at tt, 0.56 to 0.57 at ss_cold and 0.97 to 1.20 at ff_hot. The turn-off clamp gives 1.02 to 1.15 at tt, 0.82 to 1.01 at ss_cold and 0.83 to 1.20 at ff_hot, so its low end misses at ss_cold and ff_hot as well. The reference itself spreads by -8.5 % and +10 %. The rest of the spread is in the replica and in vbn, which moves by 40 to 70 mV at each edge while the sinks switch. At ss_cold the five turn-on clamps carry about 57 % of the rising-edge current, so lx stays on the body diode until the first release, and the rest moves in the five staggered releases. This window is not met, and it stands in `signoff/pending` under `clamp_window`.
 
 `doc/bounce_edges.png` shows lx and the five channel currents at both edges at each corner in five-segment mode at 50 mA. `doc/edges.py` made it by rerunning that case from the bench's own deck, at the widening that the bench had found, for the `signoff sim` runs of the bounce bench made just before the CI run of this design (40.8 / 53.9 % at tt, 43.4 / 48.7 % at ss_cold, 56.1 / 54.4 % at ff_hot). At tt and ss_cold it shows the missing margin of the turn-on clamp: lx stays on the body diode until segment 1 is released, and segment 1 then carries a spike of about 60 mA (tt) and 53 mA (ss_cold), the rest of the edge current plus the charge of lx. At ff_hot lx rises before the first release, and a smaller spike at that release finishes the lx swing.

@@ -9,7 +9,7 @@ The stop is a Newton iteration that runs away and then poisons every retry. Two 
 - The kit's PSP MOS model is loaded as a compiled Verilog-A (OSDI) device, and its source has no `$limit` call, so nothing limits the voltage step that Newton takes at a MOS terminal. At a step that covers a whole regenerative event (a latch flipping, a comparator firing), the first Newton update throws nodes to tens or thousands of volts. The model then returns NaN at some device (a `log` or `sqrt` of a negative argument inside the model).
 - After a rejected step, ngspice cuts the step and retries, but the OSDI devices read their terminal voltages from the last Newton iterate, not from the last accepted point. Once that iterate holds NaN or kilovolts, every retry starts from it, so the step is cut by 8 again and again until it is below the minimum.
 
-This was found with a preloaded wrapper around the model's evaluation function that logs every evaluation with a floating-point invalid operation or a terminal beyond 5 V, together with the simulation time (run by hand, not part of the project). In the sawtooth held at 1.45 V (bias and sawtooth alone, tt, 2 ns step limit), the last accepted point is 2.8879 us; the first attempt at 2.8899 us throws the latch and kick nodes to kilovolts, and every one of the 13 retries down to 2.5e-21 s sees only wild or NaN terminal voltages. The same log in the failing mismatch sample of the steady bench (tt, 2.4 V, seed 4, 0.25 ns limit, stop at 0.587 us) starts at the sawtooth's reset latch (`xnq3`, `xpq4`: `set` at -5.9 V and `qbn` at 18 V on the first iteration). In the sequencing bench at tt the first wild iterate is in the enable shifter as `vlogic` rises (`vin` at 24 V and `vss` at -21 V on the iteration). Excursions of the same kind that do not reach NaN recover, and a run at 3.0 V shows several of them in 30 us.
+This was found with a preloaded wrapper around the model's evaluation function that logs every evaluation with a floating-point invalid operation or a terminal beyond 5 V, together with the simulation time (run outside the sign-off, and not part of the project). In the sawtooth held at 1.45 V (bias and sawtooth alone, tt, 2 ns step limit), the last accepted point is 2.8879 us; the first attempt at 2.8899 us throws the latch and kick nodes to kilovolts, and every one of the 13 retries down to 2.5e-21 s sees only wild or NaN terminal voltages. The same log in the failing mismatch sample of the steady bench (tt, 2.4 V, seed 4, 0.25 ns limit, stop at 0.587 us) starts at the sawtooth's reset latch (`xnq3`, `xpq4`: `set` at -5.9 V and `qbn` at 18 V on the first iteration). In the sequencing bench at tt the first wild iterate is in the enable shifter as `vlogic` rises (`vin` at 24 V and `vss` at -21 V on the iteration). Excursions of the same kind that do not reach NaN recover, and a run at 3.0 V shows several of them in 30 us.
 
 The node that ngspice names in the message is the first node of the deck, because every node is NaN by then. The node tells nothing about the cause.
 
