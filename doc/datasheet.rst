@@ -7,7 +7,10 @@ split into five segments that switch 0.5 ns apart, and each high-side segment is
 current while it commutes, so the current moves between the bond wires in five steps.
 
 Every figure in this document comes from the schematic (transistor level, estimated wire loads), not
-from an extracted layout, because nothing is drawn yet. Each table names the run that made it.
+from an extracted layout. The driver and the power stage are drawn as one cell, ``power``
+(``layout/power.py``, ``doc/power_layout.png``), which passes DRC and LVS, but its extracted dead time
+is still too long, so the converter figures are not yet taken from its extraction. Each figure names
+the run that made it.
 
 Pins
 ----
@@ -75,5 +78,6 @@ The figures, their limits and the run that made them are in the results table of
 Not yet characterised
 ---------------------
 
-The real-number model, its loop crossover and phase margin, the start-up after calibration, the
-controller and the drawn power cell are not built yet. They are listed in ``signoff/pending``.
+The real-number model, its loop crossover and phase margin, the start-up after calibration and the
+controller are not built yet. The drawn power cell does not yet meet the dead-time rows on its
+extraction, so no figure here comes from it. Each open item is listed in ``signoff/pending``.
