@@ -428,3 +428,139 @@ review itself. The figures in the last column come from the runs named there.
        with fast transistors when cold, and the locked corners pair slow with cold and fast with
        hot, so the tap was sized inside a narrower spread.
      - Open (``crossings``), run once in doc/crossings.rst.
+
+Review of the clamped stage and the first drawn cell
+----------------------------------------------------
+
+These cases come from the landed netlists, waveforms, layout and records of the clamp rework and the
+first drawn cell, and from the drawn cell's geometry. Rows whose repair is still to come point at
+their key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 49
+     - Single-segment mode feeds the same clamped segments and releases all five at once, so it
+       bounces more than a plain switch of the same width (150 / 245 mV rising / falling at 50 mA
+       and tt, against the plain stage's 136 / 184 mV). The falling ratio fell over the clamp rework
+       only because single-segment mode got worse, and against the plain stage the five-segment
+       falling edge is 73 % at tt and ff_hot.
+     - high
+     - Project rows ``bounce_plain_rise`` and ``bounce_plain_fall``: the five-segment figure over
+       the plain stage's on that edge, at most 70 % at every corner, with the bounce and plain
+       benches at one step cap and the plain stage not retuned.
+     - @@49
+   * - 50
+     - At the falling edge lx falls its whole swing in 0.5 to 0.7 ns at segment 1's release, and
+       about two fifths of the current moves in that one step, because the turn-off clamp current is
+       read with the switch in triode and segments 2 to 5 surge through their gate-drain
+       capacitance as lx falls.
+     - high
+     - A turn-off clamp that holds a fifth at the drain voltage after lx has fallen, or another
+       means, so that the falling figure falls by itself. This changes the cell's circuit and comes
+       with the power cell's final schematic.
+     - Open (``falling_edge``), judged by ``bounce_plain_fall``.
+   * - 51
+     - Each 20 ns window carries the previous edge's ring, whose phase moves with the searched
+       pulse width, and that width differs by mode.
+     - medium
+     - Record the ratio at tt with the width moved 1 ns either way in both modes, and run the
+       bounce and plain benches at one step cap.
+     - @@51
+   * - 52
+     - ``layout/power.py`` is a general netlist-driven placer and router, and nothing that the
+       layout must meet is written down in it.
+     - high
+     - A short explicit script, with slices drawn once and arrayed, switches as regular arrays and
+       an explicit logic column.
+     - Open (``stage_layout``).
+   * - 53
+     - The drawn cell cannot carry its current. Its vin, vss and lx straps are about 36 ohm of
+       Metal2 with one via2 a slice, and capacitance-only extraction hides it.
+     - high
+     - Top-metal straps with via arrays and a pad landing at each strap's centre, and each
+       segment's resistance and current-density margin computed from the drawn geometry.
+     - Open (``stage_layout``).
+   * - 54
+     - The segments are not matched. The sensed fifth segments carry the sense devices and more
+       wire, slice 1's chain input differs, the switches have no dummies and the clamp sinks sit
+       far from their reference.
+     - high
+     - Regular switch arrays with end dummies, the same load on every slice and a local reference
+       for the sinks.
+     - Open (``segment_matching``, ``stage_layout``).
+   * - 55
+     - The drawn cell has no guard rings, while lx goes a diode below vss in every dead time.
+     - high
+     - Rings of both kinds around the switch arrays, with the drivers outside them.
+     - Open (``stage_layout``).
+   * - 56
+     - ``signoff/power.toml`` judged only ``stagger_min``, the one driver figure that the drawn
+       cell meets, so its sign-off passed while its extracted dead time missed.
+     - high
+     - Its one row is the rising dead time, and every driver row that the extracted cell misses
+       stands in ``signoff/pending`` until the converter configuration judges the extracted cell.
+     - @@56
+   * - 57
+     - ``cells/power.sp`` copies the driver and the stage and has drifted from them, so the drawn
+       circuit is not the one that the converter signs off.
+     - medium
+     - One definition, ``power``, used by every bench.
+     - Open (``power_one_definition``).
+   * - 58
+     - The sign-off took 103 to 104 minutes of CI's 120. The steady runs were half of the CPU, the
+       start-up bench's fast-ramp copy idled through 99 of its 106.5 us, and the bounce bench ran
+       no-load cases that feed no row.
+     - high
+     - Fewer simulated microseconds and fewer points a run, with every row, corner and sample
+       kept, and a CPU table per bench in the README.
+     - @@58
+   * - 59
+     - The bounce and plain benches never checked that their inductor-current search converged,
+       and the crossover script skipped a run without figures.
+     - medium
+     - Each fails on it.
+     - @@59
+   * - 60
+     - Five picks of a worst value were not tested in both orders, and a one-line mutation of each
+       left every test passing.
+     - medium
+     - A test each, with unequal values in both orders.
+     - ``measure/tests/test_sequencing_reference.py`` (last and first gate, shortest over the
+       absent cases), ``test_clamp_startup.py`` (later ramp), @@60
+   * - 61
+     - Records were out of date: review rows that said "not run" for runs that were made, a
+       datasheet that said nothing was drawn, plots that could not be remade, and pending rows that
+       left out the turn-off clamp's low end and the crossings not run.
+     - medium
+     - Each record corrected to its run.
+     - Rows 1, 2, 14, 17, 18, 28 to 30, 32, 35, 36, 38, 42, 45 and 47 above, the datasheet,
+       ``signoff/pending`` and ``make plots``.
+   * - 62
+     - The start-up bench loaded the bias with about a tenth of its gate area in the converter and
+       ``vsaw`` with one PMOS in place of the comparator pair and its wire.
+     - medium
+     - Both are loaded as in the converter.
+     - @@62
+   * - 63
+     - At ss 85 C 2.4 V the taps are 0.72 to 0.77 ns apart and the rising dead time is 3.25 ns; at
+       ff -20 C 3.3 V five taps are 0.38 to 0.39 ns apart and a 5 ns pulse overlaps the switches by
+       0.53 ns.
+     - high
+     - Taps and dead times that hold at both crossings, kept as rows in a configuration that CI
+       runs.
+     - Open (``crossings``, ``driver_pulse_sweep``); rows 47 and 48.
+   * - 64
+     - Device stress. In the steady runs at 3.3 V lx reaches 3.96 to 4.01 V at tt and ff_hot, 0.64
+       to 0.69 V above the die's vin, at every rising edge, so each high-side drain junction is
+       forward-biased and the switches see about 0.7 V more than the supply.
+     - high
+     - Print lx's excursions and each switch's largest drain-source and gate-source voltage
+       against the kit's ratings, and bring the overshoot down with the turn-on clamp's margin.
+     - Open (``device_stress``).
