@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
-.PHONY: all typical check test signoff mismatch plots layout clean
+.PHONY: all typical check test signoff mismatch plots layout merged clean
 
 all: typical
 
@@ -23,7 +23,7 @@ test:
 	python3 -m pytest -q measure
 
 # Run every configuration, then fail if any of them failed.
-signoff: layout
+signoff: layout merged
 	status=0; \
 	for config in $(CONFIG) signoff/power.toml; do signoff run $$config || status=1; done; \
 	exit $$status
@@ -42,6 +42,13 @@ layout: build/power.gds
 build/power.gds: layout/power.py cells/power.sp
 	mkdir -p build
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/power.py $@
+
+# extracted power cell with its parallel fingers merged, the netlist that signoff/power.toml simulates
+merged: build/power_merged.spice
+
+build/power_merged.spice: build/power.gds flow/merge_fingers.py
+	signoff extract signoff/power.toml power -D merged= --out build/extract
+	python3 flow/merge_fingers.py build/extracted/power.spice $@
 
 # picture of the drawn cell for the documents
 doc/power_layout.png: build/power.gds layout/picture.py
