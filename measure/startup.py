@@ -6,12 +6,17 @@ import numpy as np
 
 from measure import waveform
 
-RAMP_END = 100e-6
-FINAL = (105.5e-6, 106.5e-6)
+# run file, end of the supply ramp and final window of each run
+RUNS = {
+    "fast": ("startup_fast.txt", 1e-6, (6.5e-6, 7.5e-6)),
+    "slow": ("startup_slow.txt", 100e-6, (105.5e-6, 106.5e-6)),
+}
+RAMP_END = RUNS["slow"][1]
+FINAL = RUNS["slow"][2]
 STEP = 0.1e-6
 AVERAGE = 0.2e-6
 TOLERANCE = 0.05
-RAMPS = ("f", "s")
+COLUMNS = ["time", "v(clk)", "v(vsaw)", "i(vpp)", "i(vnp)", "startup"]
 
 
 def round_up(delay):
@@ -59,36 +64,61 @@ def window(time, signal, final=FINAL):
     return signal[inside]
 
 
-def main():
-    columns = ["time"]
-    for ramp in RAMPS:
-        columns += [f"v(clk_{ramp})", f"v(vsaw_{ramp})", f"i(vpp_{ramp})", f"i(vnp_{ramp})", f"startup_{ramp}"]
-    data = waveform.read(waveform.run_file("startup.txt"), columns)
+def ramp_figures(data, ramp_end, final):
+    """Settling and final figures of one run."""
     time = data["time"]
+    clock = data["v(clk)"]
+    if clock.max() - clock.min() < 0.5:
+        raise waveform.WaveformError(f"saw_clk swings only {clock.max() - clock.min():.3f} V")
+    edges = waveform.crossings(time, clock, (clock.max() + clock.min()) / 2, rising=True)
+    saw, period = clock_settle(edges, ramp_end, final)
+    bias = max(current_settle(time, data[probe], ramp_end, final)[0] for probe in ("i(vpp)", "i(vnp)"))
+    ramp_wave = window(time, data["v(vsaw)"], final)
+    return {
+        "saw": saw,
+        "bias": bias,
+        "period": period,
+        "branch": window(time, data["startup"], final).mean(),
+        "bottom": ramp_wave.min(),
+        "top": ramp_wave.max(),
+        "unit": window(time, data["i(vpp)"], final).mean(),
+    }
 
-    saw, bias, periods, branch, bottom, top = [], [], {}, [], [], []
-    for ramp in RAMPS:
-        clock = data[f"v(clk_{ramp})"]
-        if clock.max() - clock.min() < 0.5:
-            raise waveform.WaveformError(f"saw_clk of the {ramp} ramp swings only {clock.max() - clock.min():.3f} V")
-        edges = waveform.crossings(time, clock, (clock.max() + clock.min()) / 2, rising=True)
-        settle, periods[ramp] = clock_settle(edges)
-        saw.append(settle)
-        for probe in ("vpp", "vnp"):
-            bias.append(current_settle(time, data[f"i({probe}_{ramp})"])[0])
-        branch.append(window(time, data[f"startup_{ramp}"]).mean())
-        ramp_wave = window(time, data[f"v(vsaw_{ramp})"])
-        bottom.append(ramp_wave.min())
-        top.append(ramp_wave.max())
 
-    print(f"bias_settle_us = {1e6 * max(bias):.2f}")
-    print(f"saw_settle_us = {1e6 * max(saw):.2f}")
-    print(f"startup_current_ua = {1e6 * max(branch):.4g}")
-    print(f"saw_bottom_v = {min(bottom):.4f}")
-    print(f"saw_top_v = {max(top):.4f}")
-    print(f"fsw_untrimmed_mhz = {1e-6 / periods['s']:.4f}")
-    print(f"fsw_fast_ramp_mhz = {1e-6 / periods['f']:.4f}")
-    print(f"bias_unit_ua = {1e6 * window(time, data['i(vpp_s)']).mean():.3f}")
+def summary(fast, slow):
+    """Worst settling, branch current and ramp extremes over both runs; frequency and unit current of the slow run."""
+    both = (fast, slow)
+    return {
+        "bias_settle_us": 1e6 * max(run["bias"] for run in both),
+        "saw_settle_us": 1e6 * max(run["saw"] for run in both),
+        "startup_current_ua": 1e6 * max(run["branch"] for run in both),
+        "saw_bottom_v": min(run["bottom"] for run in both),
+        "saw_top_v": max(run["top"] for run in both),
+        "fsw_untrimmed_mhz": 1e-6 / slow["period"],
+        "fsw_fast_ramp_mhz": 1e-6 / fast["period"],
+        "bias_unit_ua": 1e6 * slow["unit"],
+    }
+
+
+FORMATS = {
+    "bias_settle_us": "{:.2f}",
+    "saw_settle_us": "{:.2f}",
+    "startup_current_ua": "{:.4g}",
+    "saw_bottom_v": "{:.4f}",
+    "saw_top_v": "{:.4f}",
+    "fsw_untrimmed_mhz": "{:.4f}",
+    "fsw_fast_ramp_mhz": "{:.4f}",
+    "bias_unit_ua": "{:.3f}",
+}
+
+
+def main():
+    runs = {}
+    for name, (path, ramp_end, final) in RUNS.items():
+        data = waveform.read(waveform.run_file(path), COLUMNS)
+        runs[name] = ramp_figures(data, ramp_end, final)
+    for key, value in summary(runs["fast"], runs["slow"]).items():
+        print(f"{key} = {FORMATS[key].format(value)}")
 
 
 if __name__ == "__main__":

@@ -65,3 +65,60 @@ def test_rounding_is_up():
 def test_clock_without_edges_after_the_ramp_fails():
     with pytest.raises(waveform.WaveformError):
         startup.clock_settle(np.arange(90e-6, 99.9e-6, 100e-9), final=(95e-6, 99e-6))
+
+
+def fast_run(settle_pp, settle_np):
+    """A 7.5 us run whose bias probes reach their final value at the given times."""
+    time = np.linspace(0, 7.5e-6, 7501)
+    clock = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    saw = 0.44 + 0.33 * (time % 100e-9) / 100e-9
+    return {
+        "time": time,
+        "v(clk)": clock,
+        "v(vsaw)": saw,
+        "i(vpp)": np.where(time < settle_pp, 5e-6, 10e-6),
+        "i(vnp)": np.where(time < settle_np, -5e-6, -10e-6),
+        "startup": np.full_like(time, 5e-12),
+    }
+
+
+@pytest.mark.parametrize("settle_pp, settle_np", [(2.05e-6, 3.05e-6), (3.05e-6, 2.05e-6)])
+def test_later_bias_line_sets_the_settling(settle_pp, settle_np):
+    figures = startup.ramp_figures(fast_run(settle_pp, settle_np), 1e-6, (6.5e-6, 7.5e-6))
+    # the later line reaches 10 uA at 3.05 us, the last window touching the low part starts at 3.0 us
+    assert figures["bias"] == pytest.approx(2.1e-6, abs=1e-12)
+    assert figures["saw"] == 0
+    assert figures["period"] == pytest.approx(100e-9, rel=1e-6)
+    assert figures["bottom"] == pytest.approx(0.44, abs=1e-3)
+    assert figures["top"] == pytest.approx(0.77, abs=5e-3)
+
+
+def run_figures(saw, bias, branch, bottom, top, period):
+    return {"saw": saw, "bias": bias, "branch": branch, "bottom": bottom, "top": top, "period": period, "unit": 10e-6}
+
+
+EARLY = run_figures(0.2e-6, 0.3e-6, 4e-12, 0.44, 0.77, 100e-9)
+LATE = run_figures(1.5e-6, 2.5e-6, 9e-12, 0.42, 0.79, 125e-9)
+
+
+@pytest.mark.parametrize("fast, slow", [(EARLY, LATE), (LATE, EARLY)])
+def test_summary_takes_the_worse_run(fast, slow):
+    figures = startup.summary(fast, slow)
+    assert figures["saw_settle_us"] == pytest.approx(1.5)
+    assert figures["bias_settle_us"] == pytest.approx(2.5)
+    assert figures["startup_current_ua"] == pytest.approx(9e-6)
+    assert figures["saw_bottom_v"] == pytest.approx(0.42)
+    assert figures["saw_top_v"] == pytest.approx(0.79)
+
+
+def test_frequency_comes_from_the_slow_ramp():
+    figures = startup.summary(EARLY, LATE)
+    assert figures["fsw_untrimmed_mhz"] == pytest.approx(8.0)
+    assert figures["fsw_fast_ramp_mhz"] == pytest.approx(10.0)
+
+
+def test_flat_clock_fails():
+    data = fast_run(2e-6, 2e-6)
+    data["v(clk)"] = np.full_like(data["time"], 1.2)
+    with pytest.raises(waveform.WaveformError):
+        startup.ramp_figures(data, 1e-6, (6.5e-6, 7.5e-6))
