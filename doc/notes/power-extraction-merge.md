@@ -28,3 +28,13 @@ Magic writes every drawn finger as its own device: 2,313 single-finger MOS and 5
 | CPU time of the signoff sim command (s) | 1,001 | 257 | |
 
 The merged netlist runs four times faster. Its timing figures sit up to 0.022 ns (0.4 %) earlier. With equal finger widths and the same junctions, what remains is the model's treatment of one many-finger device against many single fingers; it was not traced further. The rows are judged far from that margin.
+
+Whole run of the configuration on the merged netlist: `signoff run signoff/power.toml -j 2` at commit 3dda793 (after `make layout merged`), 8 minutes of wall time and 764 CPU seconds, DRC, LVS and extraction included. DRC, LVS and pex pass; the run ends SIGNOFF FAIL on `dead_time_rise` alone, which the drawn cell misses at every corner (`doc/notes/power-layout-taps.md`, open middle block). Extracted layout, merged netlist:
+
+| Corner | Shortest / longest tap (ns) | Dead time rising / falling (ns) | Wall time of the run (s) |
+|---|---|---|---|
+| tt | 0.534 / 0.577 | 3.714 / 2.387 | 276 |
+| ss_cold | 0.678 / 0.751 | 5.333 / 3.333 | 264 |
+| ff_hot | 0.472 / 0.497 | 3.376 / 2.156 | 204 |
+
+Against Magic's netlist in the CI run of commit 5e1ef7a (3.73 / 2.40, 5.38 / 3.34 and 3.39 / 2.17 ns), each figure is within 0.05 ns.
