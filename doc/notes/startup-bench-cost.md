@@ -21,6 +21,8 @@ Schematic, `signoff sim signoff/kolpa.toml startup --corner CORNER --samples 0` 
 | Run | Cap (ns) | CPU (s), fast + slow run | Result |
 |---|---|---|---|
 | tt | 0.15 | 80 + 930 (1,010 for the command) | to its end |
+| ss_cold | 0.15 | 66 + 897 | to its end |
+| ff_hot | 0.15 | 75 + 1,017 | to its end |
 | ff_hot | 0.3 | | stops at 76.9 us of the slow ramp |
 | ff_hot | 0.2 | | stops at 93.4 us of the slow ramp |
 | ff_hot | 0.25 | 53 + 654 (707 for the command) | to its end |
@@ -32,9 +34,9 @@ Figures (bias / sawtooth settling in us, start-up branch current in pA, sawtooth
 | Corner | Old bench, 0.15 ns | New bench, 0.15 ns | New bench, 0.25 ns |
 |---|---|---|---|
 | tt | 0 / 0, 5.5, 0.439 / 0.772, 10.24 | 0 / 0, -5.2, 0.4389 / 0.7711, 10.232 | 0 / 0, 6.3, 0.4398 / 0.7710, 10.309 |
-| ss_cold | 0 / 0, 3.7, 0.437 / 0.759, 8.27 | | 0 / 0, -16.6, 0.4379 / 0.7596, 8.2725 |
-| ff_hot | 0 / 0, 12.7, 0.443 / 0.778, 12.62 | | 0 / 0, 51.6, 0.4431 / 0.7763, 12.713 |
+| ss_cold | 0 / 0, 3.7, 0.437 / 0.759, 8.27 | 0 / 0, 7.9, 0.4373 / 0.7593, 8.2606 | 0 / 0, -16.6, 0.4379 / 0.7596, 8.2725 |
+| ff_hot | 0 / 0, 12.7, 0.443 / 0.778, 12.62 | 0 / 0, 1.7, 0.4429 / 0.7768, 12.641 | 0 / 0, 51.6, 0.4431 / 0.7763, 12.713 |
 
 At tt the bias currents are within 0.5 % of their final values in the first 0.2 us after the 1 us ramp and within 0.1 % after the 100 us ramp, and the first sawtooth periods after either ramp are within 0.5 % of the final one (0.15 ns run).
 
-Two figures move with the step cap rather than the circuit. The untrimmed frequency at tt reads 0.75 % higher at 0.25 ns than at 0.15 ns (10.309 against 10.232 MHz), because the comparator and reset delays are resolved on a coarser grid; the settling rows are judged against a 5 % band and do not move. The start-up branch current is a few nanovolts across 5 kohm, at the solver's noise floor, so its sign and size change with the cap; it shows only that the branch is off.
+Two figures move with the step cap rather than the circuit. The untrimmed frequency reads higher at 0.25 ns than at 0.15 ns: by 0.75 % at tt (10.309 against 10.232 MHz), 0.14 % at ss_cold and 0.57 % at ff_hot, because the comparator and reset delays are resolved on a coarser grid; the settling rows are judged against a 5 % band and do not move. The start-up branch current is a few nanovolts across 5 kohm, at the solver's noise floor, so its sign and size change with the cap; it shows only that the branch is off.
