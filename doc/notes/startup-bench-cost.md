@@ -39,4 +39,4 @@ Figures (bias / sawtooth settling in us, start-up branch current in pA, sawtooth
 
 At tt the bias currents are within 0.5 % of their final values in the first 0.2 us after the 1 us ramp and within 0.1 % after the 100 us ramp, and the first sawtooth periods after either ramp are within 0.5 % of the final one (0.15 ns run).
 
-Two figures move with the step cap rather than the circuit. The untrimmed frequency reads higher at 0.25 ns than at 0.15 ns: by 0.75 % at tt (10.309 against 10.232 MHz), 0.14 % at ss_cold and 0.57 % at ff_hot, because the comparator and reset delays are resolved on a coarser grid; the settling rows are judged against a 5 % band and do not move. The start-up branch current is a few nanovolts across 5 kohm, at the solver's noise floor, so its sign and size change with the cap; it shows only that the branch is off.
+Two figures move with the step cap rather than the circuit. The untrimmed frequency reads higher at 0.25 ns than at 0.15 ns: by 0.75 % at tt (10.309 against 10.232 MHz), 0.14 % at ss_cold and 0.57 % at ff_hot, most likely because the comparator and reset delays are resolved on a coarser grid (not traced); the settling rows are judged against a 5 % band and do not move. The start-up branch current is a few nanovolts across 5 kohm, at the solver's noise floor, so its sign and size change with the cap; it shows only that the branch is off.
