@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
-.PHONY: all typical check test signoff mismatch plots layout clean
+.PHONY: all typical check test signoff mismatch plots layout merged clean
 
 # Python environment from requirements.txt, first on the path of every recipe and post script
 VENV := build/venv
@@ -31,10 +31,15 @@ check: test signoff
 test: $(VENV)/installed
 	python3 -m pytest -q measure
 
-# Run every configuration, then fail if any of them failed.
-signoff: layout $(VENV)/installed
-	status=0; \
-	for config in $(CONFIG) signoff/power.toml; do signoff run $$config || status=1; done; \
+# Run both configurations at once, the power cell's beside the converter's longest runs, then fail if
+# either failed. The power cell's report is printed after the converter's.
+CORES := $(shell nproc)
+signoff: layout merged $(VENV)/installed
+	mkdir -p build
+	signoff run signoff/power.toml -j 2 > build/power_signoff.log 2>&1 & power=$$!; \
+	status=0; signoff run $(CONFIG) -j $(CORES) || status=1; \
+	wait $$power || status=1; \
+	cat build/power_signoff.log; \
 	exit $$status
 
 # steady bench in 30 mismatch samples at tt and 3.0 V
@@ -51,6 +56,13 @@ layout: build/power.gds
 build/power.gds: layout/power.py cells/power.sp
 	mkdir -p build
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/power.py $@
+
+# extracted power cell with its parallel fingers merged, the netlist that signoff/power.toml simulates
+merged: build/power_merged.spice
+
+build/power_merged.spice: build/power.gds flow/merge_fingers.py $(VENV)/installed
+	signoff extract signoff/power.toml power -D merged= --out build/extract
+	python3 flow/merge_fingers.py build/extracted/power.spice $@
 
 # picture of the drawn cell for the documents
 doc/power_layout.png: build/power.gds layout/picture.py
