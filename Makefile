@@ -3,9 +3,11 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
-.PHONY: all typical check test signoff mismatch plots layout clean
+.PHONY: all typical check test signoff mismatch bounce-noload plots layout clean
 
 all: typical
+
+comma := ,
 
 # Print the table even when a row misses, then keep signoff's exit status.
 define simulate
@@ -31,6 +33,10 @@ signoff: layout
 # steady bench in 30 mismatch samples at tt and 3.0 V
 mismatch:
 	$(call simulate,steady --corner tt --samples 30 --at vdd=3.0,build/mismatch)
+
+# bounce at no load, which no row reads, at the three corners
+bounce-noload:
+	$(call simulate,bounce_noload --corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 -j 3,build/bounce_noload)
 
 plots:
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3

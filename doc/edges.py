@@ -34,7 +34,7 @@ def rerun(folder, mode, work):
     probes = " ".join(["v(lx)", "v(vss)", "v(pwm)"] + SEGMENTS)
     control = (f".save {probes}\n.control\nset wr_singlescale\nset wr_vecnames\n"
                f"alterparam iout = 50m\nalterparam staggered = {MODES[mode]}\nalterparam dw = {widening(folder, mode)}\n"
-               f"reset\ntran 20p 0.93u 0 0.2n\nwrdata edges_{mode}.txt {probes}\n")
+               f"reset\ntran 20p 0.93u 0 $&stepcap\nwrdata edges_{mode}.txt {probes}\n")
     deck = deck[:start] + control + deck[end:]
     deck = deck.replace(".include cells.spice", f".include {os.path.join(os.path.abspath(folder), 'cells.spice')}")
     path = os.path.join(work, f"edges_{mode}.sp")

@@ -1,22 +1,29 @@
-"""Ground bounce of the plain single-switch stage."""
+"""Ground bounce of five-segment mode over the plain single-switch stage, edge by edge."""
 
 from measure import bounce, waveform
 
-SETTLE = 0.83e-6
-LOADS = ("load", "noload")
+LOAD = bounce.LOADS["load"]
 
 
-def swings(path):
-    data = waveform.read(path, ["time", "v(vss)", "v(pwm)"])
-    return bounce.edge_swings(data["time"], data["v(vss)"], data["v(pwm)"], settle=SETTLE)
+def ratios(five, plain):
+    """Five-segment swing over the plain stage's, per edge."""
+    per_edge = {}
+    for edge in ("rise", "fall"):
+        if plain[edge] <= 0:
+            raise waveform.WaveformError(f"plain-stage {edge} bounce is {plain[edge]:g} V")
+        per_edge[edge] = five[edge] / plain[edge]
+    return per_edge
 
 
 def main():
-    for load in LOADS:
-        print(f"reading plain_{load}.txt")
-        edges = swings(waveform.run_file(f"plain_{load}.txt"))
-        for edge in ("rise", "fall"):
-            print(f"plain_{load}_{edge}_mv = {1e3 * edges[edge]:.2f}")
+    five = bounce.case(waveform.run_file("plain_five_load.txt"), bounce.COLUMNS, LOAD, "plain_five_load")
+    plain = bounce.case(waveform.run_file("plain_load.txt"), bounce.PLAIN_COLUMNS, LOAD, "plain_load")
+    for edge in ("rise", "fall"):
+        print(f"plain_five_load_{edge}_mv = {1e3 * five[edge]:.2f}")
+        print(f"plain_load_{edge}_mv = {1e3 * plain[edge]:.2f}")
+    per_edge = ratios(five, plain)
+    for edge in ("rise", "fall"):
+        print(f"ratio_plain_{edge}_pct = {100 * per_edge[edge]:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,82 +1,84 @@
 import numpy as np
 import pytest
 
-from measure import plain, waveform
+from measure import bounce, plain, waveform
+from measure.tests.test_bounce import SWING, figures, write_case
 
 
-def write_ringing(path, rise_amplitude, fall_amplitude):
-    """Five PWM periods from 0.53 us, ground rings after each edge with its own amplitude."""
-    time = np.arange(0.5e-6, 0.93e-6, 20e-12)
-    phase = np.mod(time - 0.5305e-6, 100e-9)
-    pwm = np.where((time >= 0.5305e-6) & (phase < 40e-9), 3.0, 0.0)
-    ground = np.zeros_like(time)
-    for period in range(5):
-        rise = 0.5305e-6 + period * 100e-9
-        for start, amplitude in ((rise, rise_amplitude), (rise + 40e-9, fall_amplitude)):
-            after = time - start - 1e-9
-            active = (after >= 0) & (after < 30e-9)
-            ground += np.where(active, amplitude * np.sin(2 * np.pi * 252e6 * after) * np.exp(-after / 10e-9), 0.0)
-    rows = "\n".join(f"{t:.12e} {g:.9e} {p:.6e}" for t, g, p in zip(time, ground, pwm))
-    path.write_text(" time v(vss) v(pwm)\n" + rows + "\n")
-    return str(path)
+def write_pair(folder, five, stage, five_inductor=0.050, plain_inductor=0.050):
+    """The plain bench's two waveform files: five-segment mode and the plain stage."""
+    write_case(folder / "plain_five_load.txt", *five, five_inductor)
+    write_case(folder / "plain_load.txt", *stage, plain_inductor, columns=bounce.PLAIN_COLUMNS)
 
 
-def test_known_swings_per_edge(tmp_path):
-    print("checking a 100 mV rising and 40 mV falling ring")
-    swings = plain.swings(write_ringing(tmp_path / "plain_load.txt", 0.10, 0.04))
-    expected = 2 * np.exp(-0.5 / 2.52)
-    assert swings["rise"] == pytest.approx(0.10 * expected, rel=0.1)
-    assert swings["fall"] == pytest.approx(0.04 * expected, rel=0.1)
+def test_known_ratios_per_edge(tmp_path, monkeypatch, capsys):
+    print("checking five-segment over plain stage, each edge on its own")
+    write_pair(tmp_path, (0.06, 0.13), (0.13, 0.18))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plain.main()
+    found = figures(capsys.readouterr().out)
+    assert found["plain_load_rise_mv"] == pytest.approx(130 * SWING, rel=0.1)
+    assert found["plain_five_load_fall_mv"] == pytest.approx(130 * SWING, rel=0.1)
+    assert found["ratio_plain_rise_pct"] == pytest.approx(100 * 6 / 13, abs=0.5)
+    assert found["ratio_plain_fall_pct"] == pytest.approx(100 * 13 / 18, abs=0.5)
+
+
+def test_edges_are_not_swapped(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, (0.09, 0.03), (0.10, 0.20))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plain.main()
+    found = figures(capsys.readouterr().out)
+    assert found["ratio_plain_rise_pct"] == pytest.approx(90.0, abs=0.5)
+    assert found["ratio_plain_fall_pct"] == pytest.approx(15.0, abs=0.5)
 
 
 def test_starting_edges_are_skipped(tmp_path):
     print("checking that only edges after 0.83 us count")
-    path = write_ringing(tmp_path / "plain_load.txt", 0.05, 0.05)
-    data = waveform.read(path, ["time", "v(vss)", "v(pwm)"])
-    data["v(vss)"][data["time"] < 0.83e-6] *= 10
-    rows = np.column_stack([data["time"], data["v(vss)"], data["v(pwm)"]])
-    np.savetxt(path, rows, header=" time v(vss) v(pwm)", comments="")
-    assert plain.swings(path)["rise"] < 0.1
+    path = write_case(tmp_path / "plain_load.txt", 0.05, 0.05, 0.05, columns=bounce.PLAIN_COLUMNS)
+    data = waveform.read(path, bounce.PLAIN_COLUMNS)
+    data["v(p_vss)"][data["time"] < 0.83e-6] *= 10
+    rows = np.column_stack([data[column] for column in bounce.PLAIN_COLUMNS])
+    np.savetxt(path, rows, header=" ".join(bounce.PLAIN_COLUMNS), comments="")
+    assert bounce.case(path, bounce.PLAIN_COLUMNS, 0.05, "plain_load")["rise"] < 0.1
 
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("five_inductor, plain_inductor", [(0.0470, 0.050), (0.050, 0.0535)])
+def test_unconverged_search_fails_the_run(tmp_path, monkeypatch, five_inductor, plain_inductor):
+    print("checking that either stage outside the 1.5 mA window fails the run")
+    write_pair(tmp_path, (0.06, 0.13), (0.13, 0.18), five_inductor, plain_inductor)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        waveform.run(plain.main)
+    assert stop.value.code == 1
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
     print("checking that a missing waveform fails")
+    write_case(tmp_path / "plain_five_load.txt", 0.06, 0.13, 0.05)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError):
-        plain.swings(str(tmp_path / "plain_noload.txt"))
+        plain.main()
 
 
 def test_garbled_file_fails(tmp_path):
     print("checking that a truncated waveform fails")
-    path = tmp_path / "plain_noload.txt"
-    path.write_text(" time v(vss) v(pwm)\n0.5e-6 0 0\n0.6e-6 0.01\n0.7e-6 0 3\n")
+    path = tmp_path / "plain_load.txt"
+    path.write_text(" ".join(bounce.PLAIN_COLUMNS) + "\n0.5e-6 0 0 -0.05\n0.6e-6 0.01 -0.05\n0.7e-6 0 3 -0.05\n")
     with pytest.raises(waveform.WaveformError):
-        plain.swings(str(path))
+        bounce.case(str(path), bounce.PLAIN_COLUMNS, 0.05, "plain_load")
 
 
-def test_run_ending_before_settling_fails(tmp_path):
-    print("checking that a run ending before 0.83 us fails")
-    time = np.arange(0.5e-6, 0.8e-6, 20e-12)
+def test_run_ending_before_the_read_period_ends_fails(tmp_path):
+    print("checking that a run ending before 0.93 us fails")
+    time = np.arange(0.5e-6, 0.9e-6, 20e-12)
     pwm = np.where(np.mod(time - 0.5305e-6, 100e-9) < 40e-9, 3.0, 0.0)
     path = tmp_path / "plain_load.txt"
-    rows = np.column_stack([time, np.zeros_like(time), pwm])
-    np.savetxt(path, rows, header=" time v(vss) v(pwm)", comments="")
+    rows = np.column_stack([time, np.zeros_like(time), pwm, np.full_like(time, -0.05)])
+    np.savetxt(path, rows, header=" ".join(bounce.PLAIN_COLUMNS), comments="")
     with pytest.raises(waveform.WaveformError):
-        plain.swings(str(path))
+        bounce.case(str(path), bounce.PLAIN_COLUMNS, 0.05, "plain_load")
 
 
-def test_printed_figures(tmp_path, monkeypatch, capsys):
-    print("checking the printed names and millivolts")
-    write_ringing(tmp_path / "plain_load.txt", 0.10, 0.04)
-    write_ringing(tmp_path / "plain_noload.txt", 0.03, 0.06)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    plain.main()
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    millivolts = 2e3 * np.exp(-0.5 / 2.52)
-    assert figures["plain_load_rise_mv"] == pytest.approx(0.10 * millivolts, rel=0.1)
-    assert figures["plain_load_fall_mv"] == pytest.approx(0.04 * millivolts, rel=0.1)
-    assert figures["plain_noload_rise_mv"] == pytest.approx(0.03 * millivolts, rel=0.1)
-    assert figures["plain_noload_fall_mv"] == pytest.approx(0.06 * millivolts, rel=0.1)
+def test_silent_plain_stage_fails():
+    with pytest.raises(waveform.WaveformError):
+        plain.ratios({"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.0})
