@@ -13,9 +13,9 @@ set wr_singlescale
 set wr_vecnames
 echo step cap $&stepcap s
 
-* start five-segment mode near the widening of a tt run; single-segment mode starts from its result
+* start five-segment mode near the widening of a tt run, single-segment mode from its result
 set dw = 10e-9
-set slope = 4e6
+set slope = 3.5e6
 foreach staggered 1 0
   if $staggered = 1
     set mode = five
@@ -29,6 +29,10 @@ foreach staggered 1 0
     alterparam dw = $dw
     reset
     tran 20p 0.93u 0 $&stepcap
+    if time[length(time) - 1] < 0.929u
+      echo error: the run stopped before 0.93 us
+      quit 1
+    end
     meas tran mean avg i(b.xboard.bpre) from=0.83u to=0.93u
     let error = -mean - 0.05
     let count = $runs + 1
@@ -56,7 +60,9 @@ foreach staggered 1 0
   echo bounce_{$mode}_load_inductor_ma = $&mean_ma
   echo bounce_{$mode}_load_widening_ns = $&width_ns
   echo bounce_{$mode}_load_runs = $runs
-  set dw = $run_dw
+  * single-segment mode loses about 2.2 ns less of each pulse
+  let next = $run_dw - 2.2e-9
+  set dw = $&next
   wrdata bounce_{$mode}_load.txt v(vss) v(pwm) i(b.xboard.bpre)
 end
 .endc

@@ -35,6 +35,10 @@ foreach staggered 1 0
     alterparam dw_plain = $dw_plain
     reset
     tran 20p 0.93u 0 $&stepcap
+    if time[length(time) - 1] < 0.929u
+      echo error: the run stopped before 0.93 us
+      quit 1
+    end
     meas tran mean avg i(b.xboard.bpre) from=0.83u to=0.93u
     meas tran mean_plain avg i(b.xpboard.bpre) from=0.83u to=0.93u
     let error = -mean

@@ -2,10 +2,12 @@
 * Include it after benches/board.sp. The including deck searches dw in its .control.
 .param iout=50m
 
-* step cap of every bounce transient, read in .control
-* Halving it moves no bounce figure by 2 mV or more (doc/notes/bounce-bench-cost.md).
+* step cap of every bounce transient, read in .control, and a tighter truncation error
+* Halving the cap moves no bounce figure by 2 mV or more (doc/notes/bounce-bench-cost.md). With the
+* default trtol of 7 the plain stage stops at its first hard turn-on at every cap from 0.04 to 0.2 ns.
 .param stepcap=0.1n
 .csparam stepcap={stepcap}
+.option trtol=1
 
 * supplies, up in 100 ns, PWM from 0.53 us once the clamp reference has settled
 * The operating point is taken at zero supply, where it converges with the default solver.

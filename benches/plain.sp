@@ -23,8 +23,8 @@ echo step cap $&stepcap s
 alterparam staggered = 1
 set dw = 10e-9
 set dw_plain = 4.5e-9
-set slope = 4e6
-set slope_plain = 4e6
+set slope = 3.5e6
+set slope_plain = 3.5e6
 set runs = 0
 while $runs < 4
   set run_dw = $dw
@@ -33,6 +33,10 @@ while $runs < 4
   alterparam dw_plain = $dw_plain
   reset
   tran 20p 0.93u 0 $&stepcap
+  if time[length(time) - 1] < 0.929u
+    echo error: the run stopped before 0.93 us
+    quit 1
+  end
   meas tran mean avg i(b.xboard.bpre) from=0.83u to=0.93u
   meas tran mean_plain avg i(b.xpboard.bpre) from=0.83u to=0.93u
   let error = -mean - 0.05
