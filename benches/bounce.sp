@@ -13,9 +13,9 @@ set wr_singlescale
 set wr_vecnames
 echo step cap $&stepcap s
 
-* start five-segment mode near the widening of a tt run, single-segment mode from its result
-set dw = 10e-9
-set slope = 3.5e6
+* start five-segment mode at the fitted widening, single-segment mode from its result
+set dw = $&dw_first
+set slope = $&slope_first
 foreach staggered 1 0
   if $staggered = 1
     set mode = five

@@ -20,11 +20,11 @@ set wr_vecnames
 echo step cap $&stepcap s
 alterparam iout = 0
 
-* start near the widenings of a tt run; single-segment mode starts from five-segment mode's result
+* start at no widening, single-segment mode from five-segment mode's result
 set dw = 0
 set dw_plain = 0
-set slope = 3.5e6
-set slope_plain = 3.5e6
+set slope = $&slope_first
+set slope_plain = $&slope_first
 foreach staggered 1 0
   alterparam staggered = $staggered
   set runs = 0

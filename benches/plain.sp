@@ -19,12 +19,12 @@ set wr_singlescale
 set wr_vecnames
 echo step cap $&stepcap s
 
-* start near the widenings of a tt run
+* start five-segment mode at the fitted widening, the plain stage near that of a tt run
 alterparam staggered = 1
-set dw = 10e-9
+set dw = $&dw_first
 set dw_plain = 4.5e-9
-set slope = 3.5e6
-set slope_plain = 3.5e6
+set slope = $&slope_first
+set slope_plain = $&slope_first
 set runs = 0
 while $runs < 4
   set run_dw = $dw
