@@ -38,9 +38,10 @@ xbst stagger stagger_in vlogic vss sg13g2_buf_1
 * board, PWM, filter and load
 .param dw=0
 
-* first widening and slope of the searches in .control, fitted to five-segment mode at the three corners
+* first widenings and slope of the searches in .control, fitted to the widenings found at the three corners
 * They set only the number of runs a search takes, never where it ends.
-.csparam dw_first={10n - 9.8n*(vdd - 3)}
+.csparam dw_first={10n - 9n*(vdd - 3) + 1.7n*(vdd - 3)**2}
+.csparam dw_plain_first={4.5n - 3.8n*(vdd - 3) + 2.1n*(vdd - 3)**2}
 .csparam slope_first={3.5e6*vdd/3}
 xboard vbat vin vss pwm lx bounce_board dw={dw}
 

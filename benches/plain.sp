@@ -19,10 +19,10 @@ set wr_singlescale
 set wr_vecnames
 echo step cap $&stepcap s
 
-* start five-segment mode at the fitted widening, the plain stage near that of a tt run
+* start both stages at the fitted widenings
 alterparam staggered = 1
 set dw = $&dw_first
-set dw_plain = 4.5e-9
+set dw_plain = $&dw_plain_first
 set slope = $&slope_first
 set slope_plain = $&slope_first
 set runs = 0
