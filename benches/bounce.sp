@@ -60,8 +60,8 @@ foreach staggered 1 0
   echo bounce_{$mode}_load_inductor_ma = $&mean_ma
   echo bounce_{$mode}_load_widening_ns = $&width_ns
   echo bounce_{$mode}_load_runs = $runs
-  * single-segment mode loses about 2.2 ns less of each pulse
-  let next = $run_dw - 2.2e-9
+  * single-segment mode loses less of each pulse
+  let next = $run_dw + single_offset
   set dw = $&next
   wrdata bounce_{$mode}_load.txt v(vss) v(pwm) i(b.xboard.bpre)
 end

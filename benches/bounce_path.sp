@@ -42,6 +42,7 @@ xbst stagger stagger_in vlogic vss sg13g2_buf_1
 * They set only the number of runs a search takes, never where it ends.
 .csparam dw_first={10n - 9n*(vdd - 3) + 1.7n*(vdd - 3)**2}
 .csparam dw_plain_first={4.5n - 3.8n*(vdd - 3) + 2.1n*(vdd - 3)**2}
+.csparam single_offset={-2.2n + 0.53n*(vdd - 3) - 3.56n*(vdd - 3)**2}
 .csparam slope_first={3.5e6*vdd/3}
 xboard vbat vin vss pwm lx bounce_board dw={dw}
 
