@@ -20,9 +20,9 @@ set wr_vecnames
 echo step cap $&stepcap s
 alterparam iout = 0
 
-* start at no widening, single-segment mode from five-segment mode's result
-set dw = 0
-set dw_plain = 0
+* start near the widenings found at the three corners, single-segment mode 0.7 ns below five-segment mode's
+set dw = -2.45e-9
+set dw_plain = -0.2e-9
 set slope = $&slope_first
 set slope_plain = $&slope_first
 foreach staggered 1 0
@@ -49,11 +49,16 @@ foreach staggered 1 0
     let error_plain_ma = 1000*error_plain
     echo stagger $staggered run $runs: inductor error $&error_ma mA, plain stage $&error_plain_ma mA
     * the plain stage is searched with five-segment mode only
-    let held = abs(error) <= 1.5e-3
-    if $staggered = 1
-      let held = held & abs(error_plain) <= 1.5e-3
+    set held = 0
+    if abs(error) <= 1.5e-3
+      set held = 1
+      if $staggered = 1
+        if abs(error_plain) > 1.5e-3
+          set held = 0
+        end
+      end
     end
-    if held
+    if $held = 1
       break
     end
     if abs(error) > 1.5e-3
@@ -70,8 +75,13 @@ foreach staggered 1 0
       let next = $run_dw - error/$slope
       set dw = $&next
     end
-    let step_plain = abs(error_plain) > 1.5e-3 & $staggered
-    if step_plain
+    set step_plain = 0
+    if $staggered = 1
+      if abs(error_plain) > 1.5e-3
+        set step_plain = 1
+      end
+    end
+    if $step_plain = 1
       if $runs > 1
         if $run_dw_plain <> $last_dw_plain
           let secant = (error_plain - $last_error_plain)/($run_dw_plain - $last_dw_plain)
@@ -101,7 +111,8 @@ foreach staggered 1 0
   echo bounce_{$mode}_noload_inductor_ma = $&mean_ma
   echo bounce_{$mode}_noload_widening_ns = $&width_ns
   echo bounce_{$mode}_noload_runs = $runs
-  set dw = $run_dw
+  let next = $run_dw - 0.7e-9
+  set dw = $&next
   set dw_plain = $run_dw_plain
   wrdata bounce_{$mode}_noload.txt v(vss) v(pwm) i(b.xboard.bpre)
 end
