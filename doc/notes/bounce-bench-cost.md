@@ -21,6 +21,14 @@ Before, a bounce run at tt took 561 CPU s for its eight transients at 50 mA alon
 
 The lead of 0.53 us before the first PWM edge stays. The clamp reference settles 0.16 to 0.26 us after the 100 ns ramp, but the row that guards it (`clamp_reference_startup`, at most 0.43 us) is what keeps it settled before the first edge; a shorter lead needs that limit tightened first.
 
+At no load, `make bounce-noload` (commit 78c93cb, schematic) took 1215 CPU s for the three corners together and read:
+
+| Corner | Five-segment rise / fall (mV) | Single-segment rise / fall (mV) | Ratio rise / fall (%) | Plain stage rise / fall (mV) |
+|---|---|---|---|---|
+| tt | 86.53 / 72.55 | 142.62 / 96.26 | 60.7 / 75.4 | 56.69 / 51.52 |
+| ss_cold | 34.06 / 40.44 | 105.52 / 85.55 | 32.3 / 47.3 | 56.70 / 55.73 |
+| ff_hot | 110.38 / 43.39 | 152.79 / 160.56 | 72.2 / 27.0 | 60.14 / 43.88 |
+
 ## Step cap
 
 Runs at tt (schematic, `--at stepcap=...` on the same deck):
