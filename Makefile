@@ -3,7 +3,7 @@
 CONFIG := signoff/kolpa.toml
 TYPICAL := steady efficiency idle bounce plain ea_loop iref_loop clamp_reference_loop clamp_reference_startup startup sequencing sequencing_reference driver
 
-.PHONY: all typical check test signoff mismatch plots layout merged clean
+.PHONY: all typical check test signoff mismatch bounce-noload plots layout merged clean
 
 # Python environment from requirements.txt, first on the path of every recipe and post script
 VENV := build/venv
@@ -15,6 +15,8 @@ $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+comma := ,
 
 # Print the table even when a row misses, then keep signoff's exit status.
 define simulate
@@ -45,6 +47,10 @@ signoff: layout merged $(VENV)/installed
 # steady bench in 30 mismatch samples at tt and 3.0 V
 mismatch: $(VENV)/installed
 	$(call simulate,steady --corner tt --samples 30 --at vdd=3.0,build/mismatch)
+
+# bounce at no load, which no row reads, at the three corners
+bounce-noload: $(VENV)/installed
+	$(call simulate,bounce_noload --corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 -j 3,build/bounce_noload)
 
 plots: $(VENV)/installed
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
