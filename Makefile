@@ -52,8 +52,10 @@ mismatch: $(VENV)/installed
 bounce-noload: $(VENV)/installed
 	$(call simulate,bounce_noload --corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 -j 3,build/bounce_noload)
 
+# plots from the last sign-off in build/signoff, named after RUN (for example RUN="CI run of abc1234")
+RUN ?= sign-off of $(shell git rev-parse --short HEAD)
 plots: $(VENV)/installed
-	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3
+	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3 "$(RUN)"
 	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
 
 # power cell drawn with the kit's PCells

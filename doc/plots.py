@@ -13,7 +13,7 @@ from measure import waveform
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def bounce(folder):
+def bounce(folder, run):
     """Die ground against board ground, the fourth period at 50 mA, both modes."""
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for mode, colour in (("single", "tab:red"), ("five", "tab:blue")):
@@ -28,22 +28,22 @@ def bounce(folder):
     axes[1].legend(loc="upper right")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("Die ground at 50 mA, tt, schematic (bounce bench)")
+    figure.suptitle(f"Die ground at 50 mA, tt, schematic, bounce bench, {run}", fontsize=9)
     figure.tight_layout()
     path = os.path.join(HERE, "bounce_ground.png")
     figure.savefig(path, dpi=80)
     print(f"wrote {path}")
 
 
-def steady(folder):
+def steady(folder, run):
     """Output through the 5 to 50 mA step."""
-    data = waveform.read(os.path.join(folder, "steady.txt"), ["time", "v(vout)"])
+    data = waveform.read(os.path.join(folder, "steady_step.txt"), ["time", "v(vout)"])
     figure, axis = plt.subplots(figsize=(7, 3))
     axis.plot(data["time"] * 1e6, 1e3 * data["v(vout)"])
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (mV)")
     axis.grid(alpha=0.3)
-    axis.set_title("Output, 5 to 50 mA step at 2 us, tt, schematic (steady bench)")
+    axis.set_title(f"Output through the 5 to 50 mA step, tt, schematic, steady bench, {run}", fontsize=9)
     figure.tight_layout()
     path = os.path.join(HERE, "steady_step.png")
     figure.savefig(path, dpi=80)
@@ -51,7 +51,7 @@ def steady(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py BOUNCE_RUN_FOLDER STEADY_RUN_FOLDER")
-    bounce(sys.argv[1])
-    steady(sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py BOUNCE_RUN_FOLDER STEADY_RUN_FOLDER RUN_NAME")
+    bounce(sys.argv[1], sys.argv[3])
+    steady(sys.argv[2], sys.argv[3])
