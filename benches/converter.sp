@@ -4,7 +4,9 @@
 
 * These benches use the default sparse solver. With KLU, runs stopped with a time step too small
 * at node vref once the stage's clamp reference was tied to it, and a stopping run passed that
-* point without KLU. A steady run then takes more than 15 CPU minutes against about 8.
+* point without KLU. KLU saves only about 11 % here, because the time goes into the devices'
+* evaluation at each time point, not into the solver (six steady corner runs of 7.3 us took 15 to
+* 19 CPU minutes with KLU against 17 to 23 without it, and the ff_hot 3.3 V run stopped with KLU).
 
 * Logic inputs enter as 0 or 1 on code0..code4, en_in and stagger_in and are driven onto the pins
 * by kit buffers on their own rail, so the IP's vlogic current excludes the bench's logic.

@@ -38,15 +38,21 @@ bpre li lx v = ({vset} + 0.0045 - v(lx))*max(0, min(1, (300n - time)/10p))
 * start-up otherwise throws verr to a rail and leaves C2 off its state.
 bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (300n - time)/10p))
 bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (300n - time)/10p))
+* Bench only: once the first enabled run has found them, bpbias and bnbias hold the bias lines at
+* their running levels from the end of the supply ramp to the release, because the bias settles
+* with a time constant of about 0.12 us and would move the sawtooth's valley after the release.
+.param fbias=0 vsgp=1 vgsn=1
+bpbias xb.xk.pbias 0 i = (v(xb.xk.pbias) - v(xb.avin) + {vsgp})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (300n - time)/10p))
+bnbias xb.xk.nbias 0 i = (v(xb.xk.nbias) - {vgsn})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (300n - time)/10p))
 
-.save v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn) v(xb.xf.nc) v(xb.saw_clk) v(vbat) v(vabat) v(vlogic) i(bpre) i(vbat) i(vabat) i(vlog)
+.save v(xb.avin) v(xb.xk.pbias) v(xb.xk.nbias) v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn) v(xb.xf.nc) v(xb.saw_clk) v(vbat) v(vabat) v(vlogic) i(bpre) i(vbat) i(vabat) i(vlog)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* untrimmed frequency with the stage off
-tran 0.2n 1.5u
+* untrimmed frequency with the stage off, ending after the eighth rising edge at every corner
+tran 0.2n 1.3u
 let half = v(vlogic)[0]/2
 meas tran clk_first when v(xb.saw_clk)=$&half rise=2
 meas tran clk_last when v(xb.saw_clk)=$&half rise=8
@@ -82,18 +88,26 @@ alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.15n 1.5u 0 0.15n
-meas tran verr_found avg v(xb.xk.verr) from=0.9u to=1.5u
-meas tran inn_found avg v(xb.xk.inn) from=0.9u to=1.5u
+tran 0.15n 1.2u 0 0.15n
+meas tran verr_found avg v(xb.xk.verr) from=0.8u to=1.2u
+meas tran inn_found avg v(xb.xk.inn) from=0.8u to=1.2u
+let sg = v(xb.avin) - v(xb.xk.pbias)
+meas tran vsgp_found avg sg from=0.8u to=1.2u
+meas tran vgsn_found avg v(xb.xk.nbias) from=0.8u to=1.2u
 let vset_found = 2*inn_found
 set verr_found = $&verr_found
 set inn_found = $&inn_found
 set vset_found = $&vset_found
+set vsgp_found = $&vsgp_found
+set vgsn_found = $&vgsn_found
 
 * efficiency run from it
 alterparam verr0 = $verr_found
 alterparam inn0 = $inn_found
 alterparam vset = $vset_found
+alterparam fbias = 1
+alterparam vsgp = $vsgp_found
+alterparam vgsn = $vgsn_found
 reset
 alter vc0 dc = $code % 2
 alter vc1 dc = floor($code/2) % 2
@@ -101,7 +115,7 @@ alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.15n 2.0u 0 0.15n
+tran 0.15n 1.1u 0 0.15n
 let vcap = v(vout) - v(xb.xf.nc)
 let iind = -i(bpre)
 let iload = 0*time + 30m

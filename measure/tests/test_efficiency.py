@@ -59,7 +59,7 @@ def test_reversed_input_power_fails():
 
 def test_run_that_stops_before_the_window_ends_fails(tmp_path, monkeypatch):
     time, pin, vout, iload, vcap, iind = synthetic(0.8)
-    short = time < 1.5e-6
+    short = time < 0.75 * efficiency.WINDOW[1]
     lx = np.where(np.mod(time, PERIOD) < DUTY * PERIOD, 3.0, 0.0)
     columns = [time, vout, lx, np.full_like(time, 3.0), vcap, iind, iload, pin]
     header = "time v(vout) v(lx) v(xb.vin) vcap iind iload pin"
