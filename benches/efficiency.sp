@@ -28,22 +28,22 @@ xb vbat vabat vlogic vlogic_bench li vout lx vref vref_ss code0 code1 code2 code
 
 * load and precharge
 * Bench only: bpre holds the inductor end at vset plus the DCR drop until the supplies and the
-* bias are up, then fades out in 10 ps. The operating point at zero supply puts the compensation
+* bias are up and the sawtooth runs whole periods (from about 0.34 us), then fades out in 10 ps. The operating point at zero supply puts the compensation
 * network at the same state.
 iload vout 0 30m
-.param vset=1.2 inn0=0.6 verr0={0.45 + 0.3*1.2/vdd}
-bpre li lx v = ({vset} + 0.0045 - v(lx))*max(0, min(1, (300n - time)/10p))
+.param vset=1.2 inn0=0.6 verr0={0.45 + 0.3*1.2/vdd} thold=0.5u
+bpre li lx v = ({vset} + 0.0045 - v(lx))*max(0, min(1, (thold - time)/10p))
 .ic v(xb.xk.verr)={verr0} v(xb.xk.inn)={inn0} v(xb.xk.xnet.n2)={inn0} v(xb.xk.xnet.n3)={vset}
 * Bench only: bhold and bforce hold verr and the amplifier input as well, because the amplifier's
 * start-up otherwise throws verr to a rail and leaves C2 off its state.
-bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (300n - time)/10p))
-bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (300n - time)/10p))
+bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (thold - time)/10p))
+bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (thold - time)/10p))
 * Bench only: once the first enabled run has found them, bpbias and bnbias hold the bias lines at
 * their running levels from the end of the supply ramp to the release, because the bias settles
 * with a time constant of about 0.12 us and would move the sawtooth's valley after the release.
 .param fbias=0 vsgp=1 vgsn=1
-bpbias xb.xk.pbias 0 i = (v(xb.xk.pbias) - v(xb.avin) + {vsgp})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (300n - time)/10p))
-bnbias xb.xk.nbias 0 i = (v(xb.xk.nbias) - {vgsn})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (300n - time)/10p))
+bpbias xb.xk.pbias 0 i = (v(xb.xk.pbias) - v(xb.avin) + {vsgp})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (thold - time)/10p))
+bnbias xb.xk.nbias 0 i = (v(xb.xk.nbias) - {vgsn})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (thold - time)/10p))
 
 .save v(xb.avin) v(xb.xk.pbias) v(xb.xk.nbias) v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn) v(xb.xf.nc) v(xb.saw_clk) v(vbat) v(vabat) v(vlogic) i(bpre) i(vbat) i(vabat) i(vlog)
 
@@ -88,12 +88,12 @@ alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.15n 1.2u 0 0.15n
-meas tran verr_found avg v(xb.xk.verr) from=0.8u to=1.2u
-meas tran inn_found avg v(xb.xk.inn) from=0.8u to=1.2u
+tran 0.15n 1.4u 0 0.15n
+meas tran verr_found avg v(xb.xk.verr) from=1.0u to=1.4u
+meas tran inn_found avg v(xb.xk.inn) from=1.0u to=1.4u
 let sg = v(xb.avin) - v(xb.xk.pbias)
-meas tran vsgp_found avg sg from=0.8u to=1.2u
-meas tran vgsn_found avg v(xb.xk.nbias) from=0.8u to=1.2u
+meas tran vsgp_found avg sg from=1.0u to=1.4u
+meas tran vgsn_found avg v(xb.xk.nbias) from=1.0u to=1.4u
 let vset_found = 2*inn_found
 set verr_found = $&verr_found
 set inn_found = $&inn_found
@@ -115,7 +115,7 @@ alter vc2 dc = floor($code/4) % 2
 alter vc3 dc = floor($code/8) % 2
 alter vc4 dc = floor($code/16) % 2
 alter ven dc = 1
-tran 0.15n 1.1u 0 0.15n
+tran 0.15n 1.3u 0 0.15n
 let vcap = v(vout) - v(xb.xf.nc)
 let iind = -i(bpre)
 let iload = 0*time + 30m

@@ -6,7 +6,7 @@ from measure import waveform
 
 INDUCTANCE = 2.2e-6
 CAPACITANCE = 2.2e-6
-WINDOW = (0.5e-6, 1.1e-6)
+WINDOW = (0.7e-6, 1.3e-6)
 
 
 def efficiency(time, input_power, vout, iload, vcap, iind, start, stop,

@@ -1,0 +1,49 @@
+# Cost of the steady and efficiency benches
+
+The steady bench took about 20 CPU minutes a run (16 runs in the sign-off) and the efficiency bench about 14. The cost is the devices' evaluation at each time point, and the step caps (0.2 and 0.15 ns) set most points, about 9,000 a microsecond of the whole converter, so a run's CPU time follows the microseconds it simulates: about 2.8 CPU minutes a microsecond at tt on this machine while two other workers share it.
+
+## What changed
+
+- Every steady run held the converter for 0.9 us, because the bias and the sawtooth settle slowly after the 100 ns supply ramp. Two causes were found in runs outside the sign-off (tt, 3.3 V, schematic): the bias lines settle with a time constant of about 0.12 us (pbias still 21 mV off at 0.4 us, 0.8 mV at 0.8 us), and the sawtooth's first whole period ends only at 0.34 us, because its threshold ladder and clamp level come up late and the reset latch clamps the ramp capacitor low meanwhile. Until then the PWM output sits high, and a release before that point throws C2 off its state (n2 jumped by 30 mV at a 0.3 us release).
+- Fix at the bench: the first (5 mA) run holds until 0.5 us and reads its averages 0.6 to 1.0 us after the release. It also measures the bias lines' running levels, and the two later runs hold pbias and nbias there (bench-only sources `bpbias` and `bnbias`) from the end of the supply ramp to their own release at 0.5 us.
+- The first run starts from a closer estimate of verr (14 mV below the old one). The old estimate was 14 mV above the 5 mA balance at tt, and the kick at the release left the first run's average verr 3 mV high (0.54836 against 0.5451 V at tt, 3.3 V), which set most of the 0.77 mV/us of drift in the second run.
+- Windows: 0.5 us (0.6 to 1.1 us) for each output, where 0.8 us were read. The load step comes at 1.1 us instead of 2.0 us. The undershoot is still read over the same 1.4 us after the step, and the post-step verr over the same 0.8 to 1.4 us.
+- Simulated time per steady run: 1.5 + 2.5 + 1.1 = 5.1 us instead of 1.9 + 3.4 + 2.0 = 7.3 us.
+- Efficiency: the same bias holds in its last run, which lasts 1.1 us (window 0.5 to 1.1 us, six periods) instead of 2.0 us; the finding run lasts 1.2 us instead of 1.5 us; the untrimmed-frequency run stops at 1.3 us instead of 1.5 us, after the same second to eighth rising edges. Simulated time 3.6 us instead of 5.0 us.
+
+## Runs
+
+All from the schematic, `signoff sim signoff/kolpa.toml steady --corner C --at vdd=V --samples 0`, one run a core with at most three of this work's runs at a time on the shared machine; CPU seconds of the ngspice process. Before: commit f120567 (tt) and, where marked, the CI run of 5e1ef7a in the README. After: commit 3c7d148.
+
+| Run | CPU before (s) | CPU after (s) | Output 5 / 50 mA before (V) | after (V) | Drift 5 / 50 mA before (mV/us) | after (mV/us) | Undershoot before / after (mV) |
+|---|---|---|---|---|---|---|---|
+| tt 3.3 V | 1293 | 839 | 1.20104 / 1.20003 | 1.20097 / 1.20128 | 0.77 / 0.22 | 0.26 / 1.34 | 7.54 / 8.18 |
+| ss_cold 2.4 V | about 1200 (README) | 673 | 1.2010 / 1.1999 (CI) | 1.20049 / 1.19975 | | 0.31 / 0.17 | 9.4 (CI) / 9.89 |
+| ff_hot 3.3 V | about 1200 (README) | 897 | 1.2008 / 1.2004 (CI) | 1.20133 / 1.20151 | | 0.47 / 0.64 | 8.4 (CI) / 9.78 |
+
+The other runs of commit 3c7d148's steady bench (`--corner tt --at vdd=2.4 --samples 2`, `--corner tt --at vdd=3.3 --samples 2`, `--corner ss_cold --at vdd=3.3`, `--corner ff_hot --at vdd=2.4`; the before figures are the CI run of 5e1ef7a in the README):
+
+| Run | CPU (s) | Output 5 / 50 mA (V) | Drift 5 / 50 mA (mV/us) | Undershoot (mV) | Before: output, undershoot |
+|---|---|---|---|---|---|
+| tt 2.4 V | 787 | 1.19985 / 1.19989 | 0.29 / 0.75 | 10.58 | 1.2015 / 1.2004, 10.3 |
+| ss_cold 3.3 V | 876 | 1.20006 / 1.19995 | 1.45 / 0.87 | 7.03 | 1.2006 / 1.2002, 6.7 |
+| ff_hot 2.4 V | 870 | 1.20010 / 1.19981 | 0.21 / 1.04 | 12.05 | 1.2012 / 1.1998, 11.2 |
+| tt 2.4 V, sample 1 | 765 | 1.19496 / 1.19504 | 0.40 / 1.37 | 11.25 | |
+| tt 2.4 V, sample 2 | 789 | 1.19803 / 1.19766 | 1.25 / 0.09 | 9.67 | |
+SAMPLES33
+
+Every run reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
+
+EFFICIENCY
+
+## Tried and dropped
+
+- A bench conductance across R2 during the first microsecond, to speed up the 60 kHz tail: the loop became sluggish and the output kept moving by 1 mV/us after its removal.
+- A 0.3 us hold with the sawtooth's reference-current amplifier held at its running level as well: at ss_cold 2.4 V a switching period went missing at the release and the drift reached 2.6 mV/us.
+- Holding the amplifier's n2 node too: no change in the drift (0.7 mV/us either way at tt, 3.3 V).
+- Measuring the duty error with the loop open (output and verr held, inductor free, ngspice `stop`/`resume`): the verr found was 6 to 10 mV off the closed loop's, because the sawtooth had not yet settled and verr carries ripple in the closed loop. The first stop of such a run also prints "Too many iterations without convergence" although the run goes on.
+
+## Found on the way
+
+- The undershoot is not a trough. In the tt 3.3 V run of f120567 the output still falls at the end of the 1.4 us read after the step (minimum at 3.358 us of 3.4 us, falling by 0.3 mV per 0.1 us), because C2 has to move verr by about 28 mV through R2. The figure is the sag 1.4 us after the step, and the real minimum lies later and deeper (by a few mV from the slope). The window is kept as it was, so the check is not weakened, but the figure depends on the window and on the state before the step.
+- In a mismatch run ngspice's `$rndseed` is the same (1) as in the corner run, so a deck cannot tell a sample run from a corner run; skipping the load step in the sample runs needs a command bench.
