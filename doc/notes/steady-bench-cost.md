@@ -30,9 +30,14 @@ The other runs of commit 3c7d148's steady bench (`--corner tt --at vdd=2.4 --sam
 | ff_hot 2.4 V | 870 | 1.20010 / 1.19981 | 0.21 / 1.04 | 12.05 | 1.2012 / 1.1998, 11.2 |
 | tt 2.4 V, sample 1 | 765 | 1.19496 / 1.19504 | 0.40 / 1.37 | 11.25 | |
 | tt 2.4 V, sample 2 | 789 | 1.19803 / 1.19766 | 1.25 / 0.09 | 9.67 | |
-SAMPLES33
+| tt 3.3 V, sample 1 | 1005 | 1.19634 / 1.19636 | 1.23 / 1.65 | 8.89 | |
+| tt 3.3 V, sample 2 | stopped | | | | |
 
-Every run reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
+The tt 3.3 V run repeated in the sample command gave the same figures in 987 s.
+
+In sample 2 at tt, 3.3 V, the first (5 mA) run stopped with a time step too small at 1.0988 us, at node vref: the Newton run-away of doc/notes/time-step-collapse.md, moved into this run by the new timing. The run fails, so this bench is not yet fit to replace the old one. The cure that note gives is a smaller cap in the stopping run (0.15 ns, as in the efficiency and start-up benches), which costs about a third more points in that run and has to be qualified on every run again.
+
+Every other run reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
 
 EFFICIENCY
 
