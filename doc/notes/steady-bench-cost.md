@@ -39,7 +39,15 @@ In sample 2 at tt, 3.3 V, the first (5 mA) run stopped with a time step too smal
 
 Every other run reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
 
-EFFICIENCY
+Efficiency, commit b743aa4 (holds until 0.5 us in both enabled runs, as the first try with 0.3 us holds and a window from 0.5 us read 74.09 % with 1.9 mV/us of drift at tt), `signoff sim signoff/kolpa.toml efficiency --corner tt,ss_cold,ff_hot --samples 0 -j 3`, against f120567 at tt (828 s, 75.16 %, 0.04 mV/us, 10.2501 MHz untrimmed, code 15) and the README for the others (75.25 and 74.30 %):
+
+| Corner | CPU (s) | Efficiency (%) | Drift (mV/us) | Untrimmed (MHz), code |
+|---|---|---|---|---|
+| tt | 704 | 75.00 | 0.29 | 10.268, 15 |
+| ss_cold | 692 | 75.33 | 0.06 | 8.655, 27 |
+| ff_hot | 662 | 73.69 | 0.80 | 12.550, 3 |
+
+Every run reached its end. The ff_hot drift is above 0.5 mV/us, and its mean inductor current (28.5 mA against the 30 mA load) shows the point not yet settled, so its 0.6 points below the README figure are not a loss of the circuit. The untrimmed frequency moves by 0.2 % at tt with the shorter run, with the same code.
 
 ## Tried and dropped
 
