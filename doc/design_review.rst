@@ -260,7 +260,8 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
        mode. A lower turn-on clamp also raises the single-segment figures, because the rest of the
        edge current then moves at the release of all five at once. The note gives both modes and the
        plain stage for each clamp level that was tried.
-     - ``bounce`` and ``plain`` at every corner.
+     - ``bounce`` at every corner, and ``plain`` at every corner through its rows
+       ``bounce_plain_rise`` and ``bounce_plain_fall`` (row 49).
    * - 29
      - The steady figures drift by up to 10 mV per microsecond in a mismatch sample, because the
        precharge is not the sample's own equilibrium.
@@ -269,14 +270,16 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - ``steady`` and ``efficiency`` at every corner. Each load is read from a run that starts
        at the operating point that a first run found, with verr and the amplifier input held
        until the sawtooth has settled (doc/notes/steady-start-tail.md). ``steady`` prints
-       ``vout_drift_mv_per_us`` beside each figure. At tt the drift is 0.25 to 0.84 mV/us, still
-       above 0.5, so it stays open (``steady_equilibrium``).
+       ``vout_drift_mv_per_us`` beside each figure. In the CI run of 5e1ef7a the drift reached
+       1.03 mV/us over the corners and 2.05 mV/us in a mismatch sample, still above 0.5, so it stays
+       open (``steady_equilibrium``).
    * - 30
      - The five-segment figures are not set against a plain single-switch stage.
      - high
      - ``benches/plain.sp`` holds one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers
        and no clamp, on the same board and with the same current search as the bounce bench.
-     - ``plain`` at every corner (printed, not a row).
+     - ``plain`` at every corner, with its rows ``bounce_plain_rise`` and ``bounce_plain_fall``
+       (row 49).
    * - 31
      - The clamp currents came from the constant-gm bias and spread from 5.8 to 18.4 mA over the
        corners.
@@ -327,7 +330,7 @@ review itself. The figures in the last column come from the runs named there.
        single-segment mode, which a plain stage does not have, so it can flatter the ratio.
      - high
      - The five-segment figures are also set against the plain single-switch stage.
-     - ``plain`` at every corner.
+     - ``plain`` at every corner, rows ``bounce_plain_rise`` and ``bounce_plain_fall``.
    * - 36
      - In single-segment mode all five segments enter the turn-off clamp at tap 5, so the modes
        no longer leave full drive at the same time, and a clamp below a fifth splits the
@@ -399,9 +402,10 @@ review itself. The figures in the last column come from the runs named there.
        reached its end, but the efficiency run at tt still stopped at vref and the sequencing run at
        tt at xbond.nv. A log of the model's evaluations placed both run-aways away from the clamp
        reference, in the sawtooth's reset latch and in the clamp sinks' stacks, and vref is only the
-       first node that ngspice checks (doc/notes/time-step-collapse.md). The efficiency run now
-       steps at 0.2 ns and the sequencing run at 0.25 ns, and the CI decks of a0a3774 with those
-       steps reached their end at every corner.
+       first node that ngspice checks (doc/notes/time-step-collapse.md). The efficiency run then
+       stepped at 0.2 ns and the sequencing run at 0.25 ns, and the CI decks of a0a3774 with those
+       steps reached their end at every corner. After the efficiency run at tt stopped again at
+       0.2 ns in the CI run of 5e1ef7a, it steps at 0.15 ns.
    * - 46
      - The clamp reference's amplifier had no headroom. With the input pair's wells on its tail,
        the feedback device ran in triode, the loop gain at 10 Hz was -9.5 to -13.8 dB, and the
@@ -455,7 +459,11 @@ their key in ``signoff/pending``.
      - Project rows ``bounce_plain_rise`` and ``bounce_plain_fall``: the five-segment figure over
        the plain stage's on that edge, at most 70 % at every corner, with the bounce and plain
        benches at one step cap and the plain stage not retuned.
-     - @@49
+     - ``bounce_plain_rise`` and ``bounce_plain_fall`` from the ``plain`` bench, which runs the
+       converter's power path and the plain stage at one 0.1 ns cap with trtol 1, where halving the
+       cap moves each figure by less than 2 mV (``doc/notes/bounce-bench-cost.md``). The falling
+       row misses at tt (70.8 %) and ff_hot (78.4 %), schematic, commit 92552df, and stays open
+       (``kolpa:spec:bounce_plain_fall``, ``falling_edge``).
    * - 50
      - At the falling edge lx falls its whole swing in 0.5 to 0.7 ns at segment 1's release, and
        about two fifths of the current moves in that one step, because the turn-off clamp current is
@@ -472,7 +480,11 @@ their key in ``signoff/pending``.
      - medium
      - Record the ratio at tt with the width moved 1 ns either way in both modes, and run the
        bounce and plain benches at one step cap.
-     - @@51
+     - Run once outside the sign-off at tt (``doc/notes/bounce-bench-cost.md``, schematic, commit
+       2065434): the bounce ratio is 47.3 / 55.8 %, 43.1 / 55.0 % and 39.0 / 58.3 % (rising /
+       falling) at 1 ns less, the searched width and 1 ns more, and the plain falling ratio moves
+       from 61.5 to 78.6 %. The 1.5 mA window allows about 0.4 ns, about 3 points of the plain
+       falling ratio, which is left open.
    * - 52
      - ``layout/power.py`` is a general netlist-driven placer and router, and nothing that the
        layout must meet is written down in it.
@@ -506,7 +518,9 @@ their key in ``signoff/pending``.
      - high
      - Its one row is the rising dead time, and every driver row that the extracted cell misses
        stands in ``signoff/pending`` until the converter configuration judges the extracted cell.
-     - @@56
+     - ``signoff/power.toml`` judges ``dead_time_rise`` on Magic's netlist with parallel fingers
+       merged (``flow/merge_fingers.py``). It misses at every corner (3.71 / 5.33 / 3.38 ns), so it
+       stands open as ``power:spec:dead_time_rise`` with the other misses under ``stage_layout``.
    * - 57
      - ``cells/power.sp`` copies the driver and the stage and has drifted from them, so the drawn
        circuit is not the one that the converter signs off.
@@ -520,20 +534,27 @@ their key in ``signoff/pending``.
      - high
      - Fewer simulated microseconds and fewer points a run, with every row, corner and sample
        kept, and a CPU table per bench in the README.
-     - @@58
+     - The bounce, plain, start-up and drawn-cell benches were cut (``doc/notes/bounce-bench-cost.md``,
+       ``doc/notes/startup-bench-cost.md``, ``doc/notes/power-extraction-merge.md``). The steady
+       rework of ``doc/notes/steady-bench-cost.md`` stopped in one mismatch run and is not in the
+       sign-off, so the 30 minutes are not reached (``steady_run_time``). The README's CPU table
+       gives the run behind each figure.
    * - 59
      - The bounce and plain benches never checked that their inductor-current search converged,
        and the crossover script skipped a run without figures.
      - medium
      - Each fails on it.
-     - @@59
+     - ``measure/bounce.py`` and ``measure/plain.py`` fail when the mean inductor current over the
+       read period lies more than 1.5 mA from the load, and ``measure/loop_crossover.py`` fails on a
+       run folder without ``post.log``, each with its test in ``measure/tests``.
    * - 60
      - Five picks of a worst value were not tested in both orders, and a one-line mutation of each
        left every test passing.
      - medium
      - A test each, with unequal values in both orders.
      - ``measure/tests/test_sequencing_reference.py`` (last and first gate, shortest over the
-       absent cases), ``test_clamp_startup.py`` (later ramp), @@60
+       absent cases), ``test_clamp_startup.py`` (later ramp), ``test_startup.py`` (later bias line and worse run) and
+       ``test_bounce.py`` (worst over the edges). Each was checked to fail under its mutation.
    * - 61
      - Records were out of date: review rows that said "not run" for runs that were made, a
        datasheet that said nothing was drawn, plots that could not be remade, and pending rows that
@@ -547,7 +568,10 @@ their key in ``signoff/pending``.
        ``vsaw`` with one PMOS in place of the comparator pair and its wire.
      - medium
      - Both are loaded as in the converter.
-     - @@62
+     - ``startup`` holds one copy of the bias and the sawtooth, with the real PWM comparator and
+       20 fF on ``vsaw`` and gates of the error amplifier and the clamp reference on the bias lines,
+       and runs the 1 us and 100 us ramps in two transients (``doc/notes/startup-bench-cost.md``).
+       Settling stays 0 us at every corner (schematic, commit 3dda793).
    * - 63
      - At ss 85 C 2.4 V the taps are 0.72 to 0.77 ns apart and the rising dead time is 3.25 ns; at
        ff -20 C 3.3 V five taps are 0.38 to 0.39 ns apart and a 5 ns pulse overlaps the switches by
