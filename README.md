@@ -88,3 +88,13 @@ The CI run of 5e1ef7a took about 104 minutes of wall time on this machine (8 cor
 - `doc/design_review.rst` holds the findings of the plan's reviews, their fixes and the runs that cover them.
 - `doc/notes/` holds one note for each design failure met so far, with its cause and fix.
 - `doc/datasheet.rst` gives the pins, operating conditions and figures.
+
+## CPU time of the sign-off
+
+The fresh-clone `.ci/run` of commit 9361aff (empty HOME, 8 cores) exited 0 in 79 minutes of wall time, SIGNOFF OPEN for both configurations (kolpa 23 of 35 items, faults 1 of 1; power 4 passed, dead_time_rise open). ngspice seconds of each run, from `flow/cpu_table.py` on that run's folders:
+
+| Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|
+cpu_table: /work/ci1/main/build/signoff/kolpa/spec/bounce/ff_hot: no ngspice time in any log, the run did not finish
+
+The 30 minutes aimed at are not reached (`steady_run_time` in `signoff/pending`).
