@@ -91,10 +91,25 @@ The CI run of 5e1ef7a took about 104 minutes of wall time on this machine (8 cor
 
 ## CPU time of the sign-off
 
-The fresh-clone `.ci/run` of commit 9361aff (empty HOME, 8 cores) exited 0 in 79 minutes of wall time, SIGNOFF OPEN for both configurations (kolpa 23 of 35 items, faults 1 of 1; power 4 passed, dead_time_rise open). ngspice seconds of each run, from `flow/cpu_table.py` on that run's folders:
+The fresh-clone `.ci/run` of commit 9361aff (empty HOME, 8 cores) exited 0 in 79 minutes of wall time, with SIGNOFF OPEN for both configurations. Each run below is one single-threaded process, and its minutes run from the command file that signoff writes first to the last file that the run writes, so they are its CPU time stretched by the 8 to 10 runs that shared the 8 cores (`python3 flow/cpu_table.py build/signoff/kolpa build/signoff/power` in that clone).
 
-| Bench | Runs | CPU minutes | Longest run (min) |
-|---|---|---|---|
-cpu_table: /work/ci1/main/build/signoff/kolpa/spec/bounce/ff_hot: no ngspice time in any log, the run did not finish
+| Configuration | Bench | Runs | Minutes | Longest run (min) |
+|---|---|---|---|---|
+| kolpa | bounce | 8 | 42.3 | 6.1 |
+| kolpa | clamp_reference_loop | 3 | 0.3 | 0.1 |
+| kolpa | clamp_reference_startup | 3 | 7.9 | 3.1 |
+| kolpa | driver | 3 | 8.2 | 2.8 |
+| kolpa | ea_loop | 3 | 0.1 | 0.0 |
+| kolpa | efficiency | 3 | 45.9 | 15.7 |
+| kolpa | fault driver | 3 | 8.2 | 2.9 |
+| kolpa | idle | 1 | 6.8 | 6.8 |
+| kolpa | iref_loop | 3 | 0.1 | 0.0 |
+| kolpa | plain | 3 | 9.9 | 3.5 |
+| kolpa | sequencing | 3 | 13.8 | 5.2 |
+| kolpa | sequencing_reference | 3 | 13.4 | 4.6 |
+| kolpa | startup | 3 | 38.5 | 14.1 |
+| kolpa | steady | 16 | 404.9 | 28.4 |
+| power | power_driver | 3 | 17.6 | 6.4 |
+| all | | | 617.7 | |
 
 The 30 minutes aimed at are not reached (`steady_run_time` in `signoff/pending`).
