@@ -62,13 +62,13 @@ def case(path, columns, load, name):
     return edge_swings(time, ground, pwm)
 
 
-def ratios(five, single):
-    """Ratio per edge, and the larger of the two as the figure."""
+def ratios(five, reference, name="single-segment"):
+    """Five-segment swing over the reference's per edge, and the larger of the two as the figure."""
     per_edge = {}
     for edge in ("rise", "fall"):
-        if single[edge] <= 0:
-            raise waveform.WaveformError(f"single-segment {edge} bounce is {single[edge]:g} V")
-        per_edge[edge] = five[edge] / single[edge]
+        if reference[edge] <= 0:
+            raise waveform.WaveformError(f"{name} {edge} bounce is {reference[edge]:g} V")
+        per_edge[edge] = five[edge] / reference[edge]
     return per_edge, max(per_edge.values())
 
 

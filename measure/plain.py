@@ -5,23 +5,13 @@ from measure import bounce, waveform
 LOAD = bounce.LOADS["load"]
 
 
-def ratios(five, plain):
-    """Five-segment swing over the plain stage's, per edge."""
-    per_edge = {}
-    for edge in ("rise", "fall"):
-        if plain[edge] <= 0:
-            raise waveform.WaveformError(f"plain-stage {edge} bounce is {plain[edge]:g} V")
-        per_edge[edge] = five[edge] / plain[edge]
-    return per_edge
-
-
 def main():
     five = bounce.case(waveform.run_file("plain_five_load.txt"), bounce.COLUMNS, LOAD, "plain_five_load")
     plain = bounce.case(waveform.run_file("plain_load.txt"), bounce.PLAIN_COLUMNS, LOAD, "plain_load")
     for edge in ("rise", "fall"):
         print(f"plain_five_load_{edge}_mv = {1e3 * five[edge]:.2f}")
         print(f"plain_load_{edge}_mv = {1e3 * plain[edge]:.2f}")
-    per_edge = ratios(five, plain)
+    per_edge, _ = bounce.ratios(five, plain, "plain-stage")
     for edge in ("rise", "fall"):
         print(f"ratio_plain_{edge}_pct = {100 * per_edge[edge]:.1f}")
 

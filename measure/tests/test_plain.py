@@ -81,4 +81,4 @@ def test_run_ending_before_the_read_period_ends_fails(tmp_path):
 
 def test_silent_plain_stage_fails():
     with pytest.raises(waveform.WaveformError):
-        plain.ratios({"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.0})
+        bounce.ratios({"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.0}, "plain-stage")
