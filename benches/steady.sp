@@ -27,56 +27,74 @@ vst stagger_in 0 1
 xb vbat vabat vlogic vlogic_bench li vout lx vref vref_ss code0 code1 code2 code3 code4 en_in stagger_in vss converter_board
 
 * load, 5 mA then a 100 ns step to 50 mA
-.param iset=5m tstep=2.0u
+.param iset=5m tstep=1.1u
 iload vout 0 pwl(0 {iset} {tstep} {iset} {tstep + 100n} 50m)
 
 * precharge
 * Bench only: bpre holds the inductor end at vset plus the DCR drop until the supplies, the bias
 * and the sawtooth have settled, so the inductor starts at the load current, then it fades out in
 * 10 ps. The operating point at zero supply puts the compensation network at the same state.
-.param vset=1.2 inn0=0.6 verr0={0.45 + 0.3*1.2/vdd} thold=0.9u
+.param vset=1.2 inn0=0.6 verr0={0.436 + 0.3*1.2/vdd} thold=0.5u
 bpre li lx v = ({vset} + 0.15*{iset} - v(lx))*max(0, min(1, (thold - time)/10p))
 .ic v(xb.xk.verr)={verr0} v(xb.xk.inn)={inn0} v(xb.xk.xnet.n2)={inn0} v(xb.xk.xnet.n3)={vset}
 * Bench only: bhold and bforce hold verr and the amplifier input as well, because the amplifier's
-* start-up otherwise throws verr to a rail, and the sawtooth's valley moves by about 12 mV in its
-* first 0.9 us, and either leaves C2 off its state.
+* start-up otherwise throws verr to a rail and leaves C2 off its state.
 bhold xb.xk.verr 0 i = (v(xb.xk.verr) - {verr0})*max(0, min(1, (thold - time)/10p))
 bforce xb.xk.inn 0 i = (v(xb.xk.inn) - {inn0})*max(0, min(1, (thold - time)/10p))
+* Bench only: once the first run has found them, bpbias and bnbias hold the bias lines at their
+* running levels from the end of the supply ramp to the release. Left alone, the bias settles
+* with a time constant of about 0.12 us, 9 mV of pbias still to go at the release, and moves the
+* sawtooth's valley and so the verr that the loop needs. The sawtooth runs whole periods from
+* about 0.34 us, so the holds last 0.5 us.
+.param fbias=0 vsgp=1 vgsn=1
+bpbias xb.xk.pbias 0 i = (v(xb.xk.pbias) - v(xb.avin) + {vsgp})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (thold - time)/10p))
+bnbias xb.xk.nbias 0 i = (v(xb.xk.nbias) - {vgsn})*{fbias}*max(0, min(1, (time - 100n)/20n))*max(0, min(1, (thold - time)/10p))
 
-.save v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn)
+.save v(vout) v(lx) v(xb.vin) v(xb.xk.verr) v(xb.xk.inn) v(xb.avin) v(xb.xk.pbias) v(xb.xk.nbias)
 
 * Each load is read from a run that starts at its own operating point, because the 60 kHz zeros of
 * the network leave a tail of several microseconds after any mismatch between the precharge and
-* the sample's own balance. A first run at 5 mA finds verr and the amplifier input, which set the
-* precharge of the second. The second steps the load, and its verr after the step sets the third,
-* which runs at 50 mA alone. The output target is twice the amplifier input, the divider's ratio.
-* The step is capped at 0.2 ns (doc/notes/time-step-collapse.md).
+* the sample's own balance. A first run at 5 mA, held until its sawtooth runs, finds verr, the
+* amplifier input and the bias levels, which set the precharge of the second. The second steps the
+* load, and its verr after the step sets the third, which runs at 50 mA alone. The output target
+* is twice the amplifier input, the divider's ratio. The undershoot is read over 1.4 us after the
+* step.
+* The step is capped at 0.2 ns, and at 0.15 ns in the first run, where mismatch sample 2 at tt and
+* 3.3 V stopped with a time step too small at 0.2 ns (doc/notes/steady-bench-cost.md).
 .control
 set wr_singlescale
 set wr_vecnames
 
-* find the 5 mA operating point
+* find the 5 mA operating point and the start-up levels
 alterparam iset = 5m
 alterparam tstep = 10u
 reset
-tran 0.2n 1.9u 0 0.2n
-meas tran verr_low avg v(xb.xk.verr) from=1.3u to=1.9u
-meas tran inn_low avg v(xb.xk.inn) from=1.3u to=1.9u
+tran 0.15n 1.5u 0 0.15n
+meas tran verr_low avg v(xb.xk.verr) from=1.1u to=1.5u
+meas tran inn_low avg v(xb.xk.inn) from=1.1u to=1.5u
+let sg = v(xb.avin) - v(xb.xk.pbias)
+meas tran vsgp_found avg sg from=1.1u to=1.5u
+meas tran vgsn_found avg v(xb.xk.nbias) from=1.1u to=1.5u
 let vset_low = 2*inn_low
 set verr_low = $&verr_low
 set inn_low = $&inn_low
 set vset_low = $&vset_low
+set vsgp_found = $&vsgp_found
+set vgsn_found = $&vgsn_found
 
 * run at 5 mA from it, then step the load
+alterparam fbias = 1
+alterparam vsgp = $vsgp_found
+alterparam vgsn = $vgsn_found
 alterparam verr0 = $verr_low
 alterparam inn0 = $inn_low
 alterparam vset = $vset_low
-alterparam tstep = 2.0u
+alterparam tstep = 1.1u
 reset
-tran 0.2n 3.4u 0 0.2n
+tran 0.2n 2.5u 0 0.2n
 wrdata steady_step.txt v(vout) v(lx) v(xb.vin)
-meas tran verr_high avg v(xb.xk.verr) from=2.8u to=3.4u
-meas tran inn_high avg v(xb.xk.inn) from=2.8u to=3.4u
+meas tran verr_high avg v(xb.xk.verr) from=1.9u to=2.5u
+meas tran inn_high avg v(xb.xk.inn) from=1.9u to=2.5u
 let vset_high = 2*inn_high
 set verr_high = $&verr_high
 set inn_high = $&inn_high
@@ -89,7 +107,7 @@ alterparam verr0 = $verr_high
 alterparam inn0 = $inn_high
 alterparam vset = $vset_high
 reset
-tran 0.2n 2.0u 0 0.2n
+tran 0.2n 1.1u 0 0.2n
 wrdata steady_high.txt v(vout) v(lx) v(xb.vin)
 echo steady_verr_low_v = $verr_low
 echo steady_verr_high_v = $verr_high

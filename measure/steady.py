@@ -4,9 +4,9 @@ import numpy as np
 
 from measure import waveform
 
-WINDOW = (1.2e-6, 2.0e-6)
-STEP_TIME = 2.0e-6
-STEP_END = 3.4e-6
+WINDOW = (0.6e-6, 1.1e-6)
+STEP_TIME = 1.1e-6
+STEP_END = 2.5e-6
 
 
 def level(time, vout, edges, start, stop):

@@ -10,17 +10,27 @@ def switching(stop):
     return time, lx
 
 
+def middle():
+    """Middle of the whole periods inside the read window, where a ramp reads its own level."""
+    time, lx = switching(steady.WINDOW[1])
+    first, last, _ = steady.waveform.whole_periods(steady.waveform.crossings(time, lx, 1.5), *steady.WINDOW)
+    return (first + last) / 2
+
+
+MIDDLE = middle()
+
+
 def step_run(low, slope, dip):
-    time, lx = switching(3.4e-6)
-    vout = low + slope * (time - 1.65e-6)
-    after = (time >= 2.0e-6) & (time < 3.0e-6)
-    vout = vout - np.where(after, dip * np.sin(np.pi * (time - 2.0e-6) / 1e-6), 0.0)
+    time, lx = switching(steady.STEP_END)
+    vout = low + slope * (time - MIDDLE)
+    after = (time >= steady.STEP_TIME) & (time < steady.STEP_TIME + 1e-6)
+    vout = vout - np.where(after, dip * np.sin(np.pi * (time - steady.STEP_TIME) / 1e-6), 0.0)
     return time, vout, lx
 
 
 def high_run(high, slope):
-    time, lx = switching(2.0e-6)
-    return time, high + slope * (time - 1.65e-6), lx
+    time, lx = switching(steady.WINDOW[1])
+    return time, high + slope * (time - MIDDLE), lx
 
 
 def test_known_levels_drifts_and_undershoot():
@@ -29,7 +39,9 @@ def test_known_levels_drifts_and_undershoot():
     assert result["vout_high_v"] == pytest.approx(1.190, abs=2e-5)
     assert result["drift_low_mv_per_us"] == pytest.approx(2.0, abs=0.05)
     assert result["drift_high_mv_per_us"] == pytest.approx(-1.0, abs=0.05)
-    assert result["undershoot_mv"] == pytest.approx(20.0 - 0.85 * 2, abs=0.3)
+    # the sine's trough sits 0.5 us after the step, where the ramp has added to the output
+    trough = steady.STEP_TIME + 0.5e-6
+    assert result["undershoot_mv"] == pytest.approx(20.0 - 2.0 * (trough - MIDDLE) * 1e6, abs=0.3)
     assert result["fsw_mhz"] == pytest.approx(10.0, rel=1e-3)
 
 
@@ -46,7 +58,7 @@ def test_overshoot_is_not_undershoot():
 
 def test_step_run_cut_short_fails():
     time, vout, lx = step_run(1.200, 0, 0.020)
-    short = time < 1.9e-6
+    short = time < steady.STEP_TIME + 0.5e-6
     with pytest.raises(steady.waveform.WaveformError):
         steady.figures((time[short], vout[short], lx[short]), high_run(1.2, 0), 1.5)
 
@@ -59,6 +71,6 @@ def test_missing_run_folder_fails(monkeypatch):
 
 def test_high_run_cut_short_fails():
     time, vout, lx = high_run(1.200, 0)
-    short = time < 1.7e-6
+    short = time < steady.WINDOW[1] - 0.2e-6
     with pytest.raises(steady.waveform.WaveformError):
         steady.figures(step_run(1.2, 0, 0.020), (time[short], vout[short], lx[short]), 1.5)
