@@ -1,6 +1,6 @@
 # Cost of the steady and efficiency benches
 
-This rework (commits 3c7d148 to 6d9cfaf) is attempt one at the steady and efficiency benches' cost, and it is not in the product. In its run of mismatch sample 2 at tt and 3.3 V the first transient stopped with a time step too small at 1.0988 us, at node vref, so the bench could not sign off, and there was no time left in the session to qualify a smaller cap on all 16 runs. The sign-off keeps the benches that ran to their end at every corner and sample in the CI run of 5e1ef7a (steady) and in `signoff sim signoff/kolpa.toml efficiency --corner tt,ss_cold,ff_hot` on 59699d7 (efficiency). The causes and holds found here stand for the next attempt.
+The steady bench of commit 3c7d148 is in the product since commit 3fb34f9, with its first run capped at 0.15 ns (attempt two below). The efficiency rework of commit b743aa4 is not, because it read ff_hot before its operating point had settled (below), so the efficiency bench is still the one of 59699d7. The 30 minutes that the sign-off aims at, and the 45 of the whole budget, are still not reached; attempt three below shows why the step cap and the tolerances are no lever.
 
 The steady bench took about 20 CPU minutes a run (16 runs in the sign-off) and the efficiency bench about 14. The cost is the devices' evaluation at each time point, and the step caps (0.2 and 0.15 ns) set most points, about 9,000 a microsecond of the whole converter, so a run's CPU time follows the microseconds it simulates: about 2.8 CPU minutes a microsecond at tt on this machine while two other workers share it.
 
@@ -39,7 +39,9 @@ The tt 3.3 V run repeated in the sample command gave the same figures in 987 s.
 
 In sample 2 at tt, 3.3 V, the first (5 mA) run stopped with a time step too small at 1.0988 us, at node vref: the Newton run-away of doc/notes/time-step-collapse.md, moved into this run by the new timing. The run fails, so this bench is not yet fit to replace the old one. The cure that note gives is a smaller cap in the stopping run (0.15 ns, as in the efficiency and start-up benches), which costs about a third more points in that run and has to be qualified on every run again.
 
-Every other run reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
+Attempt two caps the first run at 0.15 ns. With it, `signoff sim signoff/kolpa.toml steady --corner tt --at vdd=3.3 --samples 2 -j 3` (the bench of 3c7d148 with that cap, as committed in 3fb34f9, schematic, eight runs sharing the 8 cores) ran all three runs to their end: outputs 1.2012 / 1.2010 V at tt (drift 0.48 / 1.10 mV/us), 1.1964 / 1.1965 V in sample 1 (1.23 / 1.81 mV/us) and 1.1988 / 1.1986 V in sample 2 (0.44 / 0.29 mV/us), undershoot 8.22 mV at tt, 15.8 minutes for the longest run. The whole sign-off then qualifies it on all 16 runs.
+
+Every other run of attempt one reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
 
 Efficiency, commit b743aa4 (holds until 0.5 us in both enabled runs, as the first try with 0.3 us holds and a window from 0.5 us read 74.09 % with 1.9 mV/us of drift at tt), `signoff sim signoff/kolpa.toml efficiency --corner tt,ss_cold,ff_hot --samples 0 -j 3`, against f120567 at tt (828 s, 75.16 %, 0.04 mV/us, 10.2501 MHz untrimmed, code 15) and the README for the others (75.25 and 74.30 %):
 
@@ -50,6 +52,19 @@ Efficiency, commit b743aa4 (holds until 0.5 us in both enabled runs, as the firs
 | ff_hot | 662 | 73.69 | 0.80 | 12.550, 3 |
 
 Every run reached its end. The ff_hot drift is above 0.5 mV/us, and its mean inductor current (28.5 mA against the 30 mA load) shows the point not yet settled, so its 0.6 points below the README figure are not a loss of the circuit. The untrimmed frequency moves by 0.2 % at tt with the shorter run, with the same code.
+
+## Attempt three: step cap and tolerances
+
+Runs at tt and ff_hot, 3.3 V, of the bench of 3c7d148, eight runs sharing the 8 cores (schematic), each against the same bench at its 0.2 ns cap:
+
+| Change | tt run (min) | Points in the step run | Output 5 / 50 mA at tt (V) | Undershoot at tt (mV) |
+|---|---|---|---|---|
+| none (first run at 0.15 ns) | 15.5 | 22,954 | 1.2012 / 1.2010 | 8.22 |
+| vntol 1e-4, abstol 1e-9 | 14.7 | | 1.2011 / 1.2013 | 8.20 |
+| cap 0.25 ns | 14.5 | 21,098 | 1.2012 / 1.2012 | 8.25 |
+| cap 0.25 ns, vntol 1e-4, abstol 1e-9 | 12.8 | | 1.2010 / 1.2013 | 8.20 |
+
+A larger cap saves little, because most points are not at the cap: the step run of 2.5 us holds 21,098 points at 0.25 ns, of which at most 10,000 are set by the cap, and the rest lie at the switching edges and in the 251 MHz ring of the bond wires and the decoupling that follows each edge for about 37 ns. A looser Newton tolerance saves about 5 to 15 % and a 0.25 ns cap about 5 %, neither enough to bring the 16 runs near the budget, and each would have to be qualified on every run against the Newton run-away. They were not taken. The cost is the whole converter's 630 MOS at about 8,000 points a microsecond; fewer devices in the driver's single-segment path (the power cell's next schematic) and a shorter read after the load step are the levers left.
 
 ## Tried and dropped
 
