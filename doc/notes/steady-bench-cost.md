@@ -55,16 +55,16 @@ Every run reached its end. The ff_hot drift is above 0.5 mV/us, and its mean ind
 
 ## Attempt three: step cap and tolerances
 
-Runs at tt and ff_hot, 3.3 V, of the bench of 3c7d148, eight runs sharing the 8 cores (schematic), each against the same bench at its 0.2 ns cap:
+Runs at tt, 3.3 V, of the bench of 3c7d148, eight runs sharing the 8 cores (schematic); the ff_hot 3.3 V runs of the two tolerance rows took 14.7 and 14.3 minutes and ran to their end:
 
 | Change | tt run (min) | Points in the step run | Output 5 / 50 mA at tt (V) | Undershoot at tt (mV) |
 |---|---|---|---|---|
-| none (first run at 0.15 ns) | 15.5 | 22,954 | 1.2012 / 1.2010 | 8.22 |
-| vntol 1e-4, abstol 1e-9 | 14.7 | | 1.2011 / 1.2013 | 8.20 |
+| none (first run at 0.15 ns) | 15.2 | 22,954 | 1.2012 / 1.2010 | 8.22 |
+| vntol 1e-4, abstol 1e-9 | 13.7 | | 1.2011 / 1.2013 | 8.20 |
 | cap 0.25 ns | 14.5 | 21,098 | 1.2012 / 1.2012 | 8.25 |
-| cap 0.25 ns, vntol 1e-4, abstol 1e-9 | 12.8 | | 1.2010 / 1.2013 | 8.20 |
+| cap 0.25 ns, vntol 1e-4, abstol 1e-9 | 12.7 | | 1.2010 / 1.2013 | 8.20 |
 
-A larger cap saves little, because most points are not at the cap: the step run of 2.5 us holds 21,098 points at 0.25 ns, of which at most 10,000 are set by the cap, and the rest lie at the switching edges and in the 251 MHz ring of the bond wires and the decoupling that follows each edge for about 37 ns. A looser Newton tolerance saves about 5 to 15 % and a 0.25 ns cap about 5 %, neither enough to bring the 16 runs near the budget, and each would have to be qualified on every run against the Newton run-away. They were not taken. The cost is the whole converter's 630 MOS at about 8,000 points a microsecond; fewer devices in the driver's single-segment path (the power cell's next schematic) and a shorter read after the load step are the levers left.
+A larger cap saves little, because most points are not at the cap: the step run of 2.5 us holds 21,098 points at 0.25 ns, of which at most 10,000 are set by the cap, and the rest lie at the switching edges and in the 251 MHz ring of the bond wires and the decoupling that follows each edge for about 37 ns. A looser Newton tolerance saves about 10 % and a 0.25 ns cap about 5 %, neither enough to bring the 16 runs near the budget, and each would have to be qualified on every run against the Newton run-away. They were not taken. The cost is the whole converter's 630 MOS at about 8,000 points a microsecond; fewer devices in the driver's single-segment path (the power cell's next schematic) and a shorter read after the load step are the levers left.
 
 ## Tried and dropped
 
