@@ -44,6 +44,12 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | sequencing, every corner, the CI decks of a0a3774 | step limit 0.25 ns | each runs to its end, about 220 s each |
 | efficiency, tt, with the found operating point and the clamp reference fix (CI of 5e1ef7a) | step limit 0.2 ns | stops at 1.857 us of its last pass at node vref |
 | efficiency, every corner, the same deck | step limit 0.15 ns | each runs to its end (75.16, 75.25 and 74.30 % at tt, ss_cold and ff_hot) |
+| steady of 3c7d148 (shorter runs), mismatch sample 2 at tt 3.3 V | step limit 0.2 ns | stops at 1.0988 us of its first run |
+| the same, first run at 0.15 ns | step limit 0.15 ns in the first run, 0.2 ns after | runs to its end (doc/notes/steady-bench-cost.md) |
+| start-up, one copy, ff_hot | step limit 0.3 and 0.2 ns | stops at 76.9 and 93.4 us of the slow ramp |
+| start-up, one copy, every corner | step limit 0.25 ns | runs to its end (doc/notes/startup-bench-cost.md) |
+| plain stage beside the power path, tt | step limit 0.04 to 0.2 ns, trtol 7 | stops at its first hard turn-on, 0.5336 us |
+| plain stage and power path, every corner | step limit 0.1 ns, trtol 1 | runs to its end (doc/notes/bounce-bench-cost.md) |
 
 The two stops of the CI of a0a3774 were traced with the same evaluation log. In the efficiency run the first wild iterate is again the sawtooth's reset latch (`xpq3`, `xpq4` at 7.6 V, then 19 V on the next attempt), and within that attempt the whole die moves by about 25 V and the iterate reaches 1.5e7 V before the model returns NaN. In the sequencing run it starts at the floating stack nodes of the clamp sinks and pull-ups in the high-side segments (`xsf1`/`xsf2`, `xpd1`/`xpd2`, `xdn1`/`xdn2` at -7 to -41 V). Neither involves the clamp reference or the vref pin: vref is named because it is the first node that ngspice checks. The clamp reference changed the circuit, which moved the stops, as any change can.
 
@@ -53,4 +59,4 @@ Earlier settings tried on the steady run, with the same outcome: gear with relto
 
 ## Fix and open items
 
-The steady bench limits its step to 0.2 ns, the efficiency bench to 0.15 ns, the sequencing bench to 0.25 ns and the start-up bench to 0.15 ns. With these limits the efficiency and sequencing runs in the table reached their end at every corner, and every other run reached its end in the CI of a0a3774. The cost is CPU time: about 8 minutes for a steady run and 25 for the start-up run under the sign-off's parallel load. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
+The steady bench limits its step to 0.2 ns (0.15 ns in its first run), the efficiency bench to 0.15 ns, the sequencing bench to 0.25 ns, the start-up bench to 0.25 ns, and the bounce and plain benches to 0.1 ns with trtol 1. Every run of the sign-off reached its end with these limits in the CI run named in the README. The cost is CPU time, given for each bench in the README. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
