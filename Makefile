@@ -56,7 +56,7 @@ bounce-noload: $(VENV)/installed
 RUN ?= sign-off of $(shell git rev-parse --short HEAD)
 plots: $(VENV)/installed
 	python3 doc/plots.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/steady/tt_vdd_3.3 "$(RUN)"
-	python3 doc/edges.py build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
+	python3 doc/edges.py "$(RUN)" build/signoff/kolpa/spec/bounce/tt build/signoff/kolpa/spec/bounce/ss_cold build/signoff/kolpa/spec/bounce/ff_hot
 
 # power cell drawn with the kit's PCells
 layout: build/power.gds

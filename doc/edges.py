@@ -49,7 +49,7 @@ def rerun(folder, mode, work):
     return waveform.read(os.path.join(work, f"edges_{mode}.txt"), names)
 
 
-def edges(folders):
+def edges(folders, run):
     """lx and the five high-side channel currents at both edges of the fourth period, one row a corner."""
     figure, axes = plt.subplots(len(folders), 2, figsize=(10, 3 * len(folders)), squeeze=False)
     for row, folder in enumerate(folders):
@@ -80,6 +80,7 @@ def edges(folders):
             axis.grid(alpha=0.3)
             if row == 0 and column == 0:
                 axis.legend(loc="upper left", fontsize=7)
+    figure.suptitle(f"Schematic, bounce bench decks of the {run}", fontsize=9)
     figure.tight_layout()
     path = os.path.join(HERE, "bounce_edges.png")
     figure.savefig(path, dpi=70)
@@ -87,6 +88,6 @@ def edges(folders):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: edges.py BOUNCE_RUN_FOLDER [...]")
-    edges(sys.argv[1:])
+    if len(sys.argv) < 3:
+        sys.exit("usage: edges.py RUN_NAME BOUNCE_RUN_FOLDER [...]")
+    edges(sys.argv[2:], sys.argv[1])
