@@ -59,8 +59,9 @@ bnbias xb.xk.nbias 0 i = (v(xb.xk.nbias) - {vgsn})*{fbias}*max(0, min(1, (time -
 * load, and its verr after the step sets the third, which runs at 50 mA alone. The output target
 * is twice the amplifier input, the divider's ratio. The undershoot is read over 1.4 us after the
 * step.
-* The step is capped at 0.2 ns, and at 0.15 ns in the first run, where mismatch sample 2 at tt and
-* 3.3 V stopped with a time step too small at 0.2 ns (doc/notes/steady-bench-cost.md).
+* The step is capped at 0.15 ns in every run: at 0.2 ns mismatch sample 2 at tt and 3.3 V stopped
+* in the first run, and ss_cold at 3.3 V in the second, with a time step too small
+* (doc/notes/steady-bench-cost.md).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,7 +92,7 @@ alterparam inn0 = $inn_low
 alterparam vset = $vset_low
 alterparam tstep = 1.1u
 reset
-tran 0.2n 2.5u 0 0.2n
+tran 0.15n 2.5u 0 0.15n
 wrdata steady_step.txt v(vout) v(lx) v(xb.vin)
 meas tran verr_high avg v(xb.xk.verr) from=1.9u to=2.5u
 meas tran inn_high avg v(xb.xk.inn) from=1.9u to=2.5u
@@ -107,7 +108,7 @@ alterparam verr0 = $verr_high
 alterparam inn0 = $inn_high
 alterparam vset = $vset_high
 reset
-tran 0.2n 1.1u 0 0.2n
+tran 0.15n 1.1u 0 0.15n
 wrdata steady_high.txt v(vout) v(lx) v(xb.vin)
 echo steady_verr_low_v = $verr_low
 echo steady_verr_high_v = $verr_high

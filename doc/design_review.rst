@@ -245,7 +245,9 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
        efficiency and idle benches no longer use KLU, because with it runs stopped at node vref
        once the clamp reference was tied to that pin. A steady run then takes about twice the CPU
        time. The start-up bench dropped KLU too, once its runs had 45 minutes: without KLU the tt
-       run took 27 minutes on a loaded machine and gave the same figures.
+       run took 27 minutes on a loaded machine and gave the same figures. The shorter steady
+       runs of 3fb34f9 step at 0.15 ns in all three runs, after a mismatch sample stopped in the
+       first run and ss_cold 3.3 V in the second at 0.2 ns (doc/notes/steady-bench-cost.md).
      - ``steady``, ``efficiency``, ``idle``, ``startup`` and ``bounce`` at every corner.
    * - 27
      - The Makefile checks the verdict line of ``signoff run`` itself.

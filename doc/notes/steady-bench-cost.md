@@ -1,6 +1,6 @@
 # Cost of the steady and efficiency benches
 
-The steady bench of commit 3c7d148 is in the product since commit 3fb34f9, with its first run capped at 0.15 ns (attempt two below). The efficiency rework of commit b743aa4 is not, because it read ff_hot before its operating point had settled (below), so the efficiency bench is still the one of 59699d7. The 30 minutes that the sign-off aims at, and the 45 of the whole budget, are still not reached; attempt three below shows why the step cap and the tolerances are no lever.
+The steady bench of commit 3c7d148 is in the product since commit 3fb34f9, with its first run capped at 0.15 ns (attempt two below), and every run since at 0.15 ns (attempt two-b). The efficiency rework of commit b743aa4 is not, because it read ff_hot before its operating point had settled (below), so the efficiency bench is still the one of 59699d7. The 30 minutes that the sign-off aims at, and the 45 of the whole budget, are still not reached; attempt three below shows why the step cap and the tolerances are no lever.
 
 The steady bench took about 20 CPU minutes a run (16 runs in the sign-off) and the efficiency bench about 14. The cost is the devices' evaluation at each time point, and the step caps (0.2 and 0.15 ns) set most points, about 9,000 a microsecond of the whole converter, so a run's CPU time follows the microseconds it simulates: about 2.8 CPU minutes a microsecond at tt on this machine while two other workers share it.
 
@@ -40,6 +40,8 @@ The tt 3.3 V run repeated in the sample command gave the same figures in 987 s.
 In sample 2 at tt, 3.3 V, the first (5 mA) run stopped with a time step too small at 1.0988 us, at node vref: the Newton run-away of doc/notes/time-step-collapse.md, moved into this run by the new timing. The run fails, so this bench is not yet fit to replace the old one. The cure that note gives is a smaller cap in the stopping run (0.15 ns, as in the efficiency and start-up benches), which costs about a third more points in that run and has to be qualified on every run again.
 
 Attempt two caps the first run at 0.15 ns. With it, `signoff sim signoff/kolpa.toml steady --corner tt --at vdd=3.3 --samples 2 -j 3` (the bench of 3c7d148 with that cap, as committed in 3fb34f9, schematic, eight runs sharing the 8 cores) ran all three runs to their end: outputs 1.2012 / 1.2010 V at tt (drift 0.48 / 1.10 mV/us), 1.1964 / 1.1965 V in sample 1 (1.23 / 1.81 mV/us) and 1.1988 / 1.1986 V in sample 2 (0.44 / 0.29 mV/us), undershoot 8.22 mV at tt, 15.8 minutes for the longest run. The whole sign-off then qualifies it on all 16 runs.
+
+It did not: in the sign-off of commit 3fb34f9's bench (the CI of 998cf51, which ended SIGNOFF FAIL on its spec check, and a fresh-clone `.ci/run` of 998cf51, stopped by hand after 16 minutes), the ss_cold 3.3 V run stopped with a time step too small at 1.8127 us of its second run, which still stepped at 0.2 ns; in attempt one the same run had reached its end. Attempt two-b caps all three runs at 0.15 ns, as the efficiency bench is. Its qualification on all 16 runs and its cost are in the CI run named in the README.
 
 Every other run of attempt one reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
 

@@ -46,6 +46,8 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | efficiency, every corner, the same deck | step limit 0.15 ns | each runs to its end (75.16, 75.25 and 74.30 % at tt, ss_cold and ff_hot) |
 | steady of 3c7d148 (shorter runs), mismatch sample 2 at tt 3.3 V | step limit 0.2 ns | stops at 1.0988 us of its first run |
 | the same, first run at 0.15 ns | step limit 0.15 ns in the first run, 0.2 ns after | runs to its end (doc/notes/steady-bench-cost.md) |
+| the same bench in the sign-off (commit 3fb34f9), ss_cold 3.3 V | step limit 0.15 ns in the first run, 0.2 ns after | stops at 1.8127 us of its second run, at node vref, in a fresh-clone `.ci/run` of 998cf51 that was then stopped by hand; the CI of 998cf51 ended SIGNOFF FAIL on its spec check |
+| steady, every run | step limit 0.15 ns in all three runs | see the CI run named in the README |
 | start-up, one copy, ff_hot | step limit 0.3 and 0.2 ns | stops at 76.9 and 93.4 us of the slow ramp |
 | start-up, one copy, every corner | step limit 0.25 ns | runs to its end (doc/notes/startup-bench-cost.md) |
 | plain stage beside the power path, tt | step limit 0.04 to 0.2 ns, trtol 7 | stops at its first hard turn-on, 0.5336 us |
@@ -59,4 +61,4 @@ Earlier settings tried on the steady run, with the same outcome: gear with relto
 
 ## Fix and open items
 
-The steady bench limits its step to 0.2 ns (0.15 ns in its first run), the efficiency bench to 0.15 ns, the sequencing bench to 0.25 ns, the start-up bench to 0.25 ns, and the bounce and plain benches to 0.1 ns with trtol 1. Every run of the sign-off reached its end with these limits in the CI run named in the README. The cost is CPU time, given for each bench in the README. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
+The steady bench limits its step to 0.15 ns in all three runs, the efficiency bench to 0.15 ns, the sequencing bench to 0.25 ns, the start-up bench to 0.25 ns, and the bounce and plain benches to 0.1 ns with trtol 1. Every run of the sign-off reached its end with these limits in the CI run named in the README. The cost is CPU time, given for each bench in the README. Each limit is a margin found by trial, not a bound, so a change to any block can move a stop into a run again; such a run then needs a smaller limit in its bench. A lasting cure needs either a simulator that restarts a rejected step from the last accepted point, or a MOS model with voltage limiting.
