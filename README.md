@@ -20,48 +20,48 @@ The clamp reference of the high-side segments is vref over rppd, set inside the 
 
 ## Results
 
-Every figure below is from the schematic (transistor level with estimated wire loads), made by the runs named under the table. No figure comes from an extracted layout yet: the drawn power cell does not replace the schematic of the driver and the stage, because its extracted dead time is still too long, so the extracted column that the bounce and efficiency rows need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency. Each output and efficiency figure is read from a run that starts at the operating point that a first run found (`doc/notes/steady-start-tail.md`).
-
-The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers and no clamp, on the same board) is the comparison that single-segment mode can't flatter. Its figures come from `signoff sim signoff/kolpa.toml plain` at the three corners, because the sign-off runs only benches that hold a row.
+Every figure below is from the schematic (transistor level with estimated wire loads), made by the run named under the table. No figure comes from an extracted layout yet: the drawn power cell does not replace the schematic of the driver and the stage, because its extracted dead time is still too long, so the extracted column that the bounce and efficiency rows need is still empty. Output rows are untrimmed (code 16). Efficiency runs at the code that the calibration rule gives from the untrimmed frequency. Each output and efficiency figure is read from a run that starts at the operating point that a first run found (`doc/notes/steady-start-tail.md`). The plain single-switch stage (one 4200 um PMOS and one 1850 um NMOS with fast tapered drivers and no clamp, on the same board) is the comparison that single-segment mode can't flatter.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output at 5 / 50 mA, 2.4 V in (V) | 1.176 to 1.224 | 1.2015 / 1.2004 | 1.2010 / 1.1999 | 1.2012 / 1.1998 |
-| Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.2010 / 1.2000 | 1.2006 / 1.2002 | 1.2008 / 1.2004 |
-| Output drift beside those figures, largest (mV/us) | | 0.77 | 0.72 | 1.03 |
-| Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.1952 to 1.2034 | | |
-| Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 10.3 / 7.5 | 9.4 / 6.7 | 11.2 / 8.4 |
-| Efficiency at 30 mA, 3.0 V (%) | at least 70 | 75.2 | 75.3 | 74.3 |
+| Output at 5 / 50 mA, 2.4 V in (V) | 1.176 to 1.224 | 1.1998 / 1.1999 | 1.2005 / 1.1998 | 1.2001 / 1.1998 |
+| Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.2012 / 1.2013 | 1.2001 / 1.2000 | 1.2013 / 1.2015 |
+| Output drift beside those figures, largest (mV/us) | | 1.36 | 1.42 | 1.02 |
+| Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.1950 to 1.2023 | | |
+| Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 10.6 / 8.2 | 9.9 / 7.0 | 12.1 / 9.7 |
+| Efficiency at 30 mA, 3.0 V (%) | at least 70 | 75.2 | 75.2 | 74.3 |
 | Controller current, 3.3 V, no load (mA) | at most 1 | 0.670 | | |
-| Bounce ratio at 50 mA, worse edge (%) | at most 70 | 54.8 | 48.1 | 56.5 |
-| Bounce ratio at 50 mA, rising / falling edge (%) | rising at most 70 | 40.7 / 54.8 | 43.5 / 48.1 | 56.5 / 54.7 |
-| Bounce ratio, 5 mismatch samples (%) | at most 70 | 53.5 to 55.2 | | |
-| Die ground, five-segment mode, 50 mA, rising / falling (mV) | | 61.1 / 134.3 | 46.6 / 92.1 | 87.4 / 146.0 |
-| Die ground, single-segment mode, 50 mA, rising / falling (mV) | | 150.1 / 245.3 | 107.2 / 191.4 | 154.7 / 267.1 |
-| Die ground, plain single-switch stage, 50 mA, rising / falling (mV) | | 135.6 / 184.1 | 180.1 / 174.4 | 188.2 / 198.9 |
-| Five-segment over plain stage, rising / falling (%) | | 45 / 73 | 26 / 53 | 46 / 73 |
-| Bounce ratio at no load, rising / falling edge (%) | | 64.2 / 71.1 | 34.7 / 45.8 | 69.6 / 27.0 |
+| Bounce ratio at 50 mA, worse edge (%) | at most 70 | 55.0 | 53.1 | 57.3 |
+| Bounce ratio at 50 mA, rising / falling edge (%) | rising at most 70 | 43.1 / 55.0 | 53.1 / 51.4 | 57.3 / 54.3 |
+| Bounce ratio, 5 mismatch samples (%) | at most 70 | 54.2 to 55.7 | | |
+| Five-segment mode over the plain stage, rising / falling (%) | at most 70 each | 46.7 / **70.8** | 28.8 / 53.0 | 46.9 / **78.4** |
+| Die ground, five-segment mode, 50 mA, rising / falling (mV) | | 63.3 / 132.1 | 49.3 / 96.3 | 85.6 / 139.9 |
+| Die ground, single-segment mode, 50 mA, rising / falling (mV) | | 146.8 / 240.4 | 92.8 / 187.5 | 149.5 / 257.7 |
+| Die ground, plain single-switch stage, 50 mA, rising / falling (mV) | | 135.5 / 186.4 | 171.2 / 181.7 | 182.4 / 178.4 |
+| Bounce ratio at no load, rising / falling edge (%) | | 60.7 / 75.4 | 32.3 / 47.3 | 72.2 / 27.0 |
 | Error amplifier loop phase margin (deg) | at least 60 | 100.0 | 96.6 | 101.9 |
 | Reference-current loop phase margin (deg) | at least 60 | 87.4 | 87.8 | 87.0 |
 | Clamp reference loop phase margin (deg) | at least 60 | 89.8 | 90.4 | 89.8 |
 | Clamp current settling after a 100 ns ramp (us) | at most 0.43 | 0.20 | 0.26 | 0.16 |
 | Bias / sawtooth settling after the supply ramp (us) | at most 10 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Start-up branch current after settling (pA) | | 5.5 | 3.7 | 12.7 |
-| Sawtooth bottom / top (V) | | 0.439 / 0.772 | 0.437 / 0.759 | 0.443 / 0.778 |
-| Untrimmed sawtooth frequency (MHz) | | 10.24 | 8.27 | 12.62 |
+| Start-up branch current after settling (pA) | | 6.3 | -16.6 | 51.6 |
+| Sawtooth bottom / top (V) | | 0.440 / 0.771 | 0.438 / 0.760 | 0.443 / 0.776 |
+| Untrimmed sawtooth frequency (MHz) | | 10.31 | 8.27 | 12.71 |
 | lx pulses without vlogic | 0 | 0 | 0 | 0 |
 | Shortest dead time, en and stagger toggled (ns) | at least 0.7 | 1.34 | 1.90 | 1.29 |
 | Shortest dead time, vref or avin at 0 (ns) | at least 0.7 | 1.18 | 1.78 | 1.17 |
 | Stagger, shortest / longest tap (ns) | 0.4 to 0.7 | 0.495 / 0.533 | 0.646 / 0.693 | 0.426 / 0.477 |
 | Dead time, rising / falling edge (ns) | 0.7 to 3 | 1.74 / 1.44 | 2.77 / 2.00 | 1.58 / 1.33 |
 
-Runs: the sign-off through `.ci/run` in a fresh clone of commit 5e1ef7a on 2026-12-23 and 24, except where named here. In that run the efficiency run at tt stopped with a time step too small at 1.86 us of its last pass, so the sign-off ended SIGNOFF FAIL on that run alone. The efficiency bench now steps at 0.15 ns, and its row comes from `signoff sim signoff/kolpa.toml efficiency --corner tt,ss_cold,ff_hot` with that step, where every corner ran to its end (75.16, 75.25 and 74.30 %). No whole CI run of that change fitted in the session. The plain-stage rows come from `signoff sim signoff/kolpa.toml plain` on commit 3f4e08e, whose plain bench is unchanged since. In the CI run the drift beside the mismatch samples' outputs reached 2.05 mV/us.
+Bold figures miss their limit; they are on the pending list (`bounce_plain_fall`), because about two fifths of the falling-edge current moves at segment 1's release (`falling_edge`).
 
-The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges. The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
+Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). Only the README, the plots and the pending list changed after that run.
+
+The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges (decks of that CI run). The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
 The settling figures of 0 us mean that the bias currents and the sawtooth period are within 5 % of their final values by the end of the 1 us ramp. In the ss_cold waveform of the CI run of a0a3774 the bias currents are within 1.3 % of their final values at the end of the ramp, and the first period after it is 119.3 ns against 120.9 ns.
 
-Rows of the model, the controller and the transistor calibration have no bench yet. The drawn power cell (`layout/power.py`, `doc/power_layout.png`) ended SIGNOFF PASS in `signoff/power.toml` in the CI run of 5e1ef7a (no DRC error, LVS match, extracted shortest tap 0.470 to 0.678 ns). Its extracted dead time is still too long (3.73 / 2.40 ns at tt, 5.38 / 3.34 ns at ss_cold, 3.39 / 2.17 ns at ff_hot, rising / falling, against 0.7 to 3 ns), so it does not replace the schematic of the driver and the stage yet. `doc/crossings.rst` records one run of each block's shortest bench at the crossings of the corners, the converter's loop gain by injection, a sweep of the PWM pulse width and the bounce at other dead times, with the misses found there. `signoff/pending` lists each open row and part with its reason.
+Rows of the model, the controller and the transistor calibration have no bench yet. The drawn power cell (`layout/power.py`, `doc/power_layout.png`) passes DRC and LVS in `signoff/power.toml` in the same CI run, and its extracted netlist, with parallel fingers merged (`flow/merge_fingers.py`, `doc/notes/power-extraction-merge.md`), gives a rising dead time of 3.71 ns at tt, 5.33 ns at ss_cold and 3.38 ns at ff_hot against 0.7 to 3 ns (`dead_time_rise` in `signoff/pending`), so it does not replace the schematic of the driver and the stage yet. `doc/crossings.rst` records one run of each block's shortest bench at the crossings of the corners, the converter's loop gain by injection, a sweep of the PWM pulse width and the bounce at other dead times, with the misses found there. `signoff/pending` lists each open row and part with its reason.
 
 ## Using it
 
@@ -69,19 +69,17 @@ The converter is the subcircuit `kolpa` in `cells/kolpa.sp`, with one leaf block
 
 The pins are listed in `doc/datasheet.rst`. The die ground pin is named `vss` in every netlist, because ngspice joins a node called `gnd` to node 0 even as a subcircuit port.
 
-Run the typical-corner benches and print their figures (the start-up run, about 27 CPU minutes, sets the time):
+Run the typical-corner benches and print their figures (the steady, efficiency and start-up runs, about 15 to 20 CPU minutes each, set the time):
 
     make
 
-`make` prints the table and exits with the status of `signoff sim`, which is 1 while a row misses its limit at tt. `make` ran in a fresh clone of commit 59699d7, exited 0 and printed its table, with every tt row met on the schematic (stretch rows aside).
+`make` prints the table and then fails with the exit status of `signoff sim` (1) while a row misses its limit at tt. `make` ran in a fresh clone of commit 4d124a2 (empty HOME) in 24 minutes, with `make bounce-noload` and `make plots` sharing the machine for part of it, and printed its table; every tt row is met on the schematic except `bounce_plain_fall` (70.8 % against 70, pending) and the two stretch goals, so it ended with that failure.
 
 Run the tests, the measurement unit tests and the whole sign-off:
 
     make check
 
-`make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It runs `signoff run` on `signoff/kolpa.toml` and on `signoff/power.toml` (after `make layout` has drawn the power cell), and fails if either fails. It needs these tools: `signoff` (the sign-off command, which runs every bench at every corner and judges each row, and runs DRC, LVS and extraction of the drawn cell), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
-
-The CI run of 5e1ef7a took about 104 minutes of wall time on this machine (8 cores), against the 30 minutes aimed at: about 88 for `signoff/kolpa.toml` and 16 for `signoff/power.toml`. Each steady load is now read from its own run after a run that finds its operating point, and the step limits that keep Newton from running away set most of the time points (`doc/notes/time-step-collapse.md`). A steady run takes about 20 CPU minutes and a start-up run about 27.
+`make check` ends with the exit status of `signoff run` (0 for PASS and OPEN, 1 for FAIL). It runs `signoff run` on `signoff/kolpa.toml` and on `signoff/power.toml` (after `make layout` has drawn the power cell and `make merged` has merged its extracted fingers), and fails if either fails. It needs these tools: `signoff` (the sign-off command, which runs every bench at every corner and judges each row, and runs DRC, LVS and extraction of the drawn cell), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, and Python 3 with the packages in `requirements.txt`. `.ci/run` checks for the tools, installs the Python packages into `build/venv`, prints the open items in `signoff/pending`, and runs `make check`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Documents
 
@@ -91,25 +89,34 @@ The CI run of 5e1ef7a took about 104 minutes of wall time on this machine (8 cor
 
 ## CPU time of the sign-off
 
-The fresh-clone `.ci/run` of commit 9361aff (empty HOME, 8 cores) exited 0 in 79 minutes of wall time, with SIGNOFF OPEN for both configurations. Each run below is one single-threaded process, and its minutes run from the command file that signoff writes first to the last file that the run writes, so they are its CPU time stretched by the 8 to 10 runs that shared the 8 cores (`python3 flow/cpu_table.py build/signoff/kolpa build/signoff/power` in that clone).
+The fresh-clone `.ci/run` of commit 4d124a2 (empty HOME, 8 cores) exited 0 in 67 minutes of wall time, with SIGNOFF OPEN for both configurations: 64 minutes for the spec check of `signoff/kolpa.toml`, with `signoff/power.toml` beside it. Each run below is one single-threaded process, and its minutes run from the command file that signoff writes first to the last file that the run writes, so they are its CPU time stretched by the 8 to 10 runs that shared the 8 cores (`python3 flow/cpu_table.py build/signoff/kolpa build/signoff/power` in that clone).
 
 | Configuration | Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|---|
-| kolpa | bounce | 8 | 42.3 | 6.1 |
-| kolpa | clamp_reference_loop | 3 | 0.3 | 0.1 |
-| kolpa | clamp_reference_startup | 3 | 7.9 | 3.1 |
-| kolpa | driver | 3 | 8.2 | 2.8 |
+| kolpa | bounce | 8 | 43.2 | 5.6 |
+| kolpa | clamp_reference_loop | 3 | 0.5 | 0.2 |
+| kolpa | clamp_reference_startup | 3 | 8.6 | 3.0 |
+| kolpa | driver | 3 | 8.8 | 3.1 |
 | kolpa | ea_loop | 3 | 0.1 | 0.0 |
-| kolpa | efficiency | 3 | 45.9 | 15.7 |
-| kolpa | fault driver | 3 | 8.2 | 2.9 |
-| kolpa | idle | 1 | 6.8 | 6.8 |
+| kolpa | efficiency | 3 | 46.1 | 15.7 |
+| kolpa | fault driver | 3 | 7.8 | 2.7 |
+| kolpa | idle | 1 | 6.7 | 6.7 |
 | kolpa | iref_loop | 3 | 0.1 | 0.0 |
-| kolpa | plain | 3 | 9.9 | 3.5 |
-| kolpa | sequencing | 3 | 13.8 | 5.2 |
-| kolpa | sequencing_reference | 3 | 13.4 | 4.6 |
-| kolpa | startup | 3 | 38.5 | 14.1 |
-| kolpa | steady | 16 | 404.9 | 28.4 |
-| power | power_driver | 3 | 17.6 | 6.4 |
-| all | | | 617.7 | |
+| kolpa | plain | 3 | 9.9 | 3.3 |
+| kolpa | sequencing | 3 | 13.9 | 4.7 |
+| kolpa | sequencing_reference | 3 | 12.2 | 4.4 |
+| kolpa | startup | 3 | 41.6 | 15.1 |
+| kolpa | steady | 16 | 305.7 | 21.6 |
+| power | power_driver | 3 | 17.2 | 6.2 |
+| all | | | 522.3 | |
 
-The 30 minutes aimed at are not reached (`steady_run_time` in `signoff/pending`).
+Against the CI run of 9361aff (617.7 minutes, 79 minutes of wall time), the shorter steady runs, each stepped at 0.15 ns, cut the steady bench from 404.9 to 305.7 minutes; every other bench is unchanged. The 30 minutes that the sign-off aims at, and CI's budget of 45, are not reached (`steady_run_time` in `signoff/pending`, with the three attempts in `doc/notes/steady-bench-cost.md`): 522 run-minutes, stretched as they are by the sharing, come to about 65 minutes on 8 cores, near the 67 of the run, and the same work on 2 cores would take several hours.
+
+Parts still to come, and what they will add (estimates, not runs):
+
+- The drawn power cell in the converter benches: the driver bench takes 3.1 minutes on the schematic and the power cell's bench, with the same 290 ns and the same measures, 6.2 on the merged extraction (longest runs in the table above), so the steady, efficiency, bounce, plain and start-up benches that carry it would take up to about twice their present minutes.
+- The real-number model and its command bench: seconds of logic simulation a corner; the agreement bench adds transistor runs of the converter at the typical corner, of the order of a steady run each.
+- One full calibration on transistors: about 75 us of the sawtooth in ngspice with the controller co-simulated, of the order of the start-up run (15 minutes).
+- The controller's flow script at the slow and fast corners: minutes of OpenROAD on a small block.
+- Three more planted faults (model, layout, logic): each reruns the bench it guards.
+
