@@ -537,10 +537,12 @@ their key in ``signoff/pending``.
      - Fewer simulated microseconds and fewer points a run, with every row, corner and sample
        kept, and a CPU table per bench in the README.
      - The bounce, plain, start-up and drawn-cell benches were cut (``doc/notes/bounce-bench-cost.md``,
-       ``doc/notes/startup-bench-cost.md``, ``doc/notes/power-extraction-merge.md``). The steady
-       rework of ``doc/notes/steady-bench-cost.md`` stopped in one mismatch run and is not in the
-       sign-off, so the 30 minutes are not reached (``steady_run_time``). The README's CPU table
-       gives the run behind each figure.
+       ``doc/notes/startup-bench-cost.md``, ``doc/notes/power-extraction-merge.md``). The shorter
+       steady runs of ``doc/notes/steady-bench-cost.md``, stepped at 0.15 ns after runs stopped
+       at 0.2 ns, ran to their end in all 16 runs of the fresh-clone ``.ci/run`` of 4d124a2, which
+       took 67 minutes (522 run-minutes, 306 of them steady). The 30 minutes aimed at and CI's
+       budget of 45 are not reached (``steady_run_time``). The README's CPU table gives the run
+       behind each figure.
    * - 59
      - The bounce and plain benches never checked that their inductor-current search converged,
        and the crossover script skipped a run without figures.
