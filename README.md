@@ -55,7 +55,7 @@ Every figure below is from the schematic (transistor level with estimated wire l
 
 Bold figures miss their limit; they are on the pending list (`bounce_plain_fall`), because about two fifths of the falling-edge current moves at segment 1's release (`falling_edge`).
 
-Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list.
+Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list. A fresh-clone `.ci/run` of 67407c8, which holds those changes, exited 0 in 63 minutes with the same verdicts and the same value for every row (484.9 run-minutes in all, 278.8 of them steady).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges (decks of that CI run). The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
