@@ -272,9 +272,11 @@ Rows whose repair is not built yet point at their key in ``signoff/pending``.
      - ``steady`` and ``efficiency`` at every corner. Each load is read from a run that starts
        at the operating point that a first run found, with verr and the amplifier input held
        until the sawtooth has settled (doc/notes/steady-start-tail.md). ``steady`` prints
-       ``vout_drift_mv_per_us`` beside each figure. In the CI run of 5e1ef7a the drift reached
-       1.03 mV/us over the corners and 2.05 mV/us in a mismatch sample, still above 0.5, so it stays
-       open (``steady_equilibrium``).
+       ``vout_drift_mv_per_us`` beside each figure. In the CI run of 4d124a2 the drift reached
+       1.42 mV/us over the corners and 1.89 mV/us in a mismatch sample, and in ``make mismatch``
+       (30 samples at tt and 3.0 V, run outside the sign-off on f55e39d) 2.78 mV/us, with every
+       output between 1.1916 and 1.2093 V; still above 0.5, so it stays open
+       (``steady_equilibrium``).
    * - 30
      - The five-segment figures are not set against a plain single-switch stage.
      - high

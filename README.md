@@ -28,6 +28,7 @@ Every figure below is from the schematic (transistor level with estimated wire l
 | Output at 5 / 50 mA, 3.3 V in (V) | 1.176 to 1.224 | 1.2012 / 1.2013 | 1.2001 / 1.2000 | 1.2013 / 1.2015 |
 | Output drift beside those figures, largest (mV/us) | | 1.36 | 1.42 | 1.02 |
 | Output, 5 mismatch samples, both supplies (V) | 1.176 to 1.224 | 1.1950 to 1.2023 | | |
+| Output, 30 mismatch samples, 3.0 V, 5 and 50 mA (V) | 1.176 to 1.224 | 1.1916 to 1.2093 | | |
 | Undershoot, 5 to 50 mA in 100 ns, 2.4 / 3.3 V (mV) | at most 25 | 10.6 / 8.2 | 9.9 / 7.0 | 12.1 / 9.7 |
 | Efficiency at 30 mA, 3.0 V (%) | at least 70 | 75.2 | 75.2 | 74.3 |
 | Controller current, 3.3 V, no load (mA) | at most 1 | 0.670 | | |
@@ -55,7 +56,7 @@ Every figure below is from the schematic (transistor level with estimated wire l
 
 Bold figures miss their limit; they are on the pending list (`bounce_plain_fall`), because about two fifths of the falling-edge current moves at segment 1's release (`falling_edge`).
 
-Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list. A fresh-clone `.ci/run` of 67407c8, which holds those changes, exited 0 in 63 minutes with the same verdicts and the same value for every row (484.9 run-minutes in all, 278.8 of them steady).
+Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. The row of 30 mismatch samples comes from `make mismatch` in a fresh clone of f55e39d (the same steady bench), run outside the sign-off: all 31 runs (the typical run and 30 samples at tt and 3.0 V) reached their end in 81 minutes on 8 cores (589 run-minutes); the 60 outputs have a mean of 1.2002 V and a standard deviation of 3.7 mV, and the worst samples are sample 10 (1.2093 V at 5 mA) and sample 26 (1.1916 V at 50 mA). Their drift reached 2.78 mV/us (sample 10 at 50 mA), and 12 of the 30 5 mA readings and 8 of the 30 50 mA readings are at or below 0.5 mV/us. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list. A fresh-clone `.ci/run` of 67407c8, which holds those changes, exited 0 in 63 minutes with the same verdicts and the same value for every row (484.9 run-minutes in all, 278.8 of them steady).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges (decks of that CI run). The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
