@@ -79,3 +79,9 @@ A larger cap saves little, because most points are not at the cap: the step run 
 
 - The undershoot is not a trough. In the tt 3.3 V run of f120567 the output still falls at the end of the 1.4 us read after the step (minimum at 3.358 us of 3.4 us, falling by 0.3 mV per 0.1 us), because C2 has to move verr by about 28 mV through R2. The figure is the sag 1.4 us after the step, and the real minimum lies later and deeper (by a few mV from the slope). The window is kept as it was, so the check is not weakened, but the figure depends on the window and on the state before the step.
 - In a mismatch run ngspice's `$rndseed` is the same (1) as in the corner run, so a deck cannot tell a sample run from a corner run; skipping the load step in the sample runs needs a command bench.
+
+## Sign-off on a slower machine
+
+A fresh-clone `.ci/run` of commit 9311ecb (the benches of 4d124a2; empty HOME, 8 cores) ran on another machine of this workplace, an 8-core virtual AMD EPYC at 2.0 GHz, on 2026-12-24 from 22:58 to 00:54 (116 minutes), and exited 2. The unit tests passed (125), the planted fault was caught and `signoff/power.toml` ended SIGNOFF OPEN as before (its DRC took 810 s there against 366 s in the CI of 998cf51), but the spec check of `signoff/kolpa.toml` ended in ERROR after 6,630 s (17 of 35 items) and the verdict was SIGNOFF FAIL: all 16 steady runs and the start-up runs at tt and ff_hot passed signoff's time-out of 30 minutes a run ("ngspice had not finished after 30 minutes"). The benches that finished gave the same figures as the CI run of 4d124a2 (efficiency 75.16 / 75.25 / 74.30 %, bounce ratio 55.0 / 53.1 / 57.3 %, the same dead times). Each bench's minutes there were about twice those of the CI run of 4d124a2 (bounce 82.2 against 43.2, efficiency 85.5 against 46.1, driver 19.3 against 8.8, sequencing 32.1 against 13.9; `python3 flow/cpu_table.py`).
+
+The same single run, `signoff sim signoff/kolpa.toml driver --corner tt` on commit 9311ecb with nothing else running, took 215.7 CPU seconds on that machine and 140.9 on the machine of 2026-12-25 (schematic, the same figures: dead time 1.743 / 1.444 ns, taps 0.495 to 0.533 ns). So a machine about 1.5 times slower a run, with ten sign-off workers sharing its 8 cores, stretches every steady run past 30 minutes, and the whole sign-off to about 125 minutes of wall time even without the time-outs, past CI's hard limit of 120. The sign-off is not robust to such a machine until its cost is cut by about half (`steady_run_time` in `signoff/pending`); no time-out is raised, because that would leave the same runs as long and the whole as far past 120 minutes.
