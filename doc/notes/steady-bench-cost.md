@@ -41,7 +41,7 @@ In sample 2 at tt, 3.3 V, the first (5 mA) run stopped with a time step too smal
 
 Attempt two caps the first run at 0.15 ns. With it, `signoff sim signoff/kolpa.toml steady --corner tt --at vdd=3.3 --samples 2 -j 3` (the bench of 3c7d148 with that cap, as committed in 3fb34f9, schematic, eight runs sharing the 8 cores) ran all three runs to their end: outputs 1.2012 / 1.2010 V at tt (drift 0.48 / 1.10 mV/us), 1.1964 / 1.1965 V in sample 1 (1.23 / 1.81 mV/us) and 1.1988 / 1.1986 V in sample 2 (0.44 / 0.29 mV/us), undershoot 8.22 mV at tt, 15.8 minutes for the longest run. The whole sign-off then qualifies it on all 16 runs.
 
-It did not: in the sign-off of commit 3fb34f9's bench (the CI of 998cf51, which ended SIGNOFF FAIL on its spec check, and a fresh-clone `.ci/run` of 998cf51, stopped by hand after 16 minutes), the ss_cold 3.3 V run stopped with a time step too small at 1.8127 us of its second run, which still stepped at 0.2 ns; in attempt one the same run had reached its end. Attempt two-b caps all three runs at 0.15 ns, as the efficiency bench is. In the fresh-clone `.ci/run` of 4d124a2 (schematic, 8 cores) all 16 runs reached their end, each in 16.6 to 21.6 minutes with eight to ten runs sharing the cores, 305.7 minutes in all against 404.9 for the bench of 59699d7 in the CI run of 9361aff; the CI took 67 minutes where that one took 79. Outputs 1.1998 to 1.2015 V over the corners and 1.1950 to 1.2023 V in the samples, undershoot 7.0 to 12.1 mV, drift up to 1.42 mV/us over the corners and 1.89 in the samples.
+It did not: in the sign-off of commit 3fb34f9's bench (the CI of 998cf51, which ended SIGNOFF FAIL on its spec check, and a fresh-clone `.ci/run` of 998cf51, stopped after 16 minutes), the ss_cold 3.3 V run stopped with a time step too small at 1.8127 us of its second run, which still stepped at 0.2 ns; in attempt one the same run had reached its end. Attempt two-b caps all three runs at 0.15 ns, as the efficiency bench is. In the fresh-clone `.ci/run` of 4d124a2 (schematic, 8 cores) all 16 runs reached their end, each in 16.6 to 21.6 minutes with eight to ten runs sharing the cores, 305.7 minutes in all against 404.9 for the bench of 59699d7 in the CI run of 9361aff; the CI took 67 minutes where that one took 79. Outputs 1.1998 to 1.2015 V over the corners and 1.1950 to 1.2023 V in the samples, undershoot 7.0 to 12.1 mV, drift up to 1.42 mV/us over the corners and 1.89 in the samples.
 
 Every other run of attempt one reached its end, with no time step too small, and every figure is inside its limit. The CPU time fell from about 1,290 s to 670 to 900 s a run (about 35 %), not to the 360 s aimed at: the undershoot alone needs 1.4 us after the step at the 0.2 ns cap (about 4 CPU minutes), and each run still finds its own operating point. The 5 mA drift is below 0.5 mV/us in most runs; the 50 mA drift, set by verr read 0.8 to 1.4 us after the step while the output still sags, is above it in most runs, as are the 5 mA drifts at ss_cold 3.3 V and in sample 2. The undershoot reads 0.3 to 1.4 mV more than before at each corner, because it is the sag at the end of its window (below) and depends on the state before the step.
 

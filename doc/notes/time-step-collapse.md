@@ -46,7 +46,7 @@ The only lever found is a smaller step at the events, so that Newton starts each
 | efficiency, every corner, the same deck | step limit 0.15 ns | each runs to its end (75.16, 75.25 and 74.30 % at tt, ss_cold and ff_hot) |
 | steady of 3c7d148 (shorter runs), mismatch sample 2 at tt 3.3 V | step limit 0.2 ns | stops at 1.0988 us of its first run |
 | the same, first run at 0.15 ns | step limit 0.15 ns in the first run, 0.2 ns after | runs to its end (doc/notes/steady-bench-cost.md) |
-| the same bench in the sign-off (commit 3fb34f9), ss_cold 3.3 V | step limit 0.15 ns in the first run, 0.2 ns after | stops at 1.8127 us of its second run, at node vref, in a fresh-clone `.ci/run` of 998cf51 that was then stopped by hand; the CI of 998cf51 ended SIGNOFF FAIL on its spec check |
+| the same bench in the sign-off (commit 3fb34f9), ss_cold 3.3 V | step limit 0.15 ns in the first run, 0.2 ns after | stops at 1.8127 us of its second run, at node vref, in a fresh-clone `.ci/run` of 998cf51 that was then stopped; the CI of 998cf51 ended SIGNOFF FAIL on its spec check |
 | steady, all 16 runs | step limit 0.15 ns in all three runs | every run reaches its end (fresh-clone `.ci/run` of 4d124a2) |
 | start-up, one copy, ff_hot | step limit 0.3 and 0.2 ns | stops at 76.9 and 93.4 us of the slow ramp |
 | start-up, one copy, every corner | step limit 0.25 ns | runs to its end (doc/notes/startup-bench-cost.md) |
