@@ -74,7 +74,7 @@ Run the typical-corner benches and print their figures (the steady, efficiency a
 
     make
 
-`make` prints the table and then fails with the exit status of `signoff sim` (1) while a row misses its limit at tt. `make` ran in a fresh clone of commit 4d124a2 (empty HOME) in 24 minutes, with `make bounce-noload` and `make plots` sharing the machine for part of it, and printed its table; every tt row is met on the schematic except `bounce_plain_fall` (70.8 % against 70, pending) and the two stretch goals, so it ended with that failure.
+`make` prints the table and then fails with the exit status of `signoff sim` (1) while a row misses its limit at tt. `make` ran in a fresh clone of commit 4acced9 (empty HOME, 8 cores, nothing else running) in 17 minutes on 2026-12-25 and printed its table; every run reached its end and every tt row is met on the schematic except `bounce_plain_fall` (70.8 % against 70, pending) and the two stretch goals, which gate nothing, so `signoff sim` exited 1 and `make` failed on that row.
 
 Run the tests, the measurement unit tests and the whole sign-off:
 
