@@ -85,3 +85,7 @@ A larger cap saves little, because most points are not at the cap: the step run 
 A fresh-clone `.ci/run` of commit 9311ecb (the benches of 4d124a2; empty HOME, 8 cores) ran on another machine of this workplace, an 8-core virtual AMD EPYC at 2.0 GHz, on 2026-12-24 from 22:58 to 00:54 (116 minutes), and exited 2. The unit tests passed (125), the planted fault was caught and `signoff/power.toml` ended SIGNOFF OPEN as before (its DRC took 810 s there against 366 s in the CI of 998cf51), but the spec check of `signoff/kolpa.toml` ended in ERROR after 6,630 s (17 of 35 items) and the verdict was SIGNOFF FAIL: all 16 steady runs and the start-up runs at tt and ff_hot passed signoff's time-out of 30 minutes a run ("ngspice had not finished after 30 minutes"). The benches that finished gave the same figures as the CI run of 4d124a2 (efficiency 75.16 / 75.25 / 74.30 %, bounce ratio 55.0 / 53.1 / 57.3 %, the same dead times). Each bench's minutes there were about twice those of the CI run of 4d124a2 (bounce 82.2 against 43.2, efficiency 85.5 against 46.1, driver 19.3 against 8.8, sequencing 32.1 against 13.9; `python3 flow/cpu_table.py`).
 
 The same single run, `signoff sim signoff/kolpa.toml driver --corner tt` on commit 9311ecb with nothing else running, took 215.7 CPU seconds on that machine and 140.9 on the machine of 2026-12-25 (schematic, the same figures: dead time 1.743 / 1.444 ns, taps 0.495 to 0.533 ns). So a machine about 1.5 times slower a run, with ten sign-off workers sharing its 8 cores, stretches every steady run past 30 minutes, and the whole sign-off to about 125 minutes of wall time even without the time-outs, past CI's hard limit of 120. The sign-off is not robust to such a machine until its cost is cut by about half (`steady_run_time` in `signoff/pending`); no time-out is raised, because that would leave the same runs as long and the whole as far past 120 minutes.
+
+## Where a time point's CPU goes
+
+A profile of the steady run at tt and 3.3 V (the deck of the fresh-clone `.ci/run` of c4d8abb, its first 150 s under `perf record` at 200 Hz, run outside the sign-off, schematic) puts 47 % of the samples in the PSP model's evaluation (`eval_0` of `psp103.osdi`), 13 % in the `pow`, `log` and `exp` that it calls, and 5 % in its Jacobian and right-hand-side loads: about two thirds of a point's time is MOS evaluation, and most of the rest is ngspice's own code (the sparse matrix). The cost of a point therefore follows the number of MOS instances. In that deck's netlist they are: stage 255 (each of the five high-side segments 43, with its clamp, sinks and pull-ups; the five low-side segments 5 each; the clamp reference 11; 4 others), driver 232, sawtooth 74, error amplifier 14, PWM comparator 11, bias 7, type-3 network 1, and the bench's eight logic buffers 32, about 626 in all. The high-side segments' clamp circuits and the driver's single-segment path (118 of its 232) are the two large shares; both belong to the power cell's circuit, which the next issue finishes.
