@@ -543,8 +543,8 @@ their key in ``signoff/pending``.
        steady runs of ``doc/notes/steady-bench-cost.md``, stepped at 0.15 ns after runs stopped
        at 0.2 ns, ran to their end in all 16 runs of the fresh-clone ``.ci/run`` of 4d124a2, which
        took 67 minutes (522 run-minutes, 306 of them steady). The 30 minutes aimed at and CI's
-       budget of 45 are not reached (``steady_run_time``). The fresh-clone ``.ci/run`` of c4d8abb,
-       with the same benches, took 61 minutes (478 run-minutes, 286 of them steady, longest run 22
+       budget of 45 are not reached (``steady_run_time``). The fresh-clone ``.ci/run`` of fb6b94e,
+       with the same benches, took 58 minutes (450 run-minutes, 260 of them steady, longest run 19
        minutes), and the README's CPU table comes from it. On a machine about 1.5 times slower a
        run, the fresh-clone ``.ci/run`` of 9311ecb failed after 116 minutes, because every steady
        run and two start-up runs passed signoff's 30-minute time-out a run.
