@@ -516,7 +516,7 @@ their gates only reach 1.27 V (1.13 V below vin) and lx stays on the low-side bo
 the shortest pulse that moves lx lies between 10 and 50 ns there. Low gaps of 10 ns and shorter are
 swallowed at ss_hot_2v4, and lx then sits on the body diode for the gap.
 
-The driver misses the dead-time row at ff_cold_3v3 with a 5 ns pulse, and only there. The high-side
+Of the two cases swept, only ff_cold_3v3 misses the dead-time row, with a 5 ns pulse. The high-side
 gates cross their threshold one tap after another from 804.39 ns, but pwm falls at 805.3 ns, before
 the last tap (``gp5`` crosses at 806.04 ns), so every segment turns off from its clamp level. ``gp5``
 sits between 2.29 and 2.48 V (0.8 to 1.0 V below vin) from 806.3 to 809.2 ns. The low-side gate
@@ -527,7 +527,8 @@ the two switches overlap for 0.53 ns by the thresholds of the dead-time rows. lx
 sits at its turn-off clamp level. With the 40 ns pulse of the driver testbench the falling dead time
 at the same corner is 1.02 ns, and the 10 ns pulse of the sweep does not overlap either, so the
 overlap needs a pulse that ends while the taps are still turning on. The sweep saved no currents, so
-the overlap current was not measured.
+the overlap current was not measured. The sweep was not run at ff_hot or in single-segment mode; the
+overlap that occurs there is listed under ``driver_pulse_sweep`` in ``signoff/pending``.
 
 Ground bounce against dead time
 -------------------------------

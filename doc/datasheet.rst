@@ -44,7 +44,7 @@ Pins
      - 0.6 V reference for IREF and the ramp thresholds
    * - vref_ss
      - input
-     - soft-started 0.6 V reference for the error amplifier
+     - soft-started 0.6 V reference for the error amplifier, ramped from 0 to 0.6 V in 20 us
    * - trim0 to trim4
      - input (vlogic)
      - IREF trim code, 16 is untrimmed
@@ -66,6 +66,9 @@ The corners are tt (3.0 V, 27 C), ss_cold (ss devices, worst-case passives, 2.4 
 are also run at 2.4 and 3.3 V at each corner. The board carries a 2.2 uH inductor with 150 mohm, a
 2.2 uF capacitor with 10 mohm and 1 nH bond wires on vin and ground (``benches/board.sp``).
 
+A faster soft-start is not supported: with an 8 us ramp the start-up overshoot exceeds 3 % and the
+inrush overstresses the switches.
+
 Figures
 -------
 
@@ -79,5 +82,6 @@ Not yet characterised
 ---------------------
 
 The real-number model, its loop crossover and phase margin, the start-up after calibration and the
-controller are not built yet. The drawn power cell does not yet meet the dead-time rows on its
-extraction, so no figure here comes from it. Each open item is listed in ``signoff/pending``.
+controller are not built yet, and no start-up from zero with the 20 us ramp has been run on transistors.
+The drawn power cell does not yet meet the dead-time rows on its extraction, so no figure here comes
+from it. Each open item is listed in ``signoff/pending``.

@@ -597,3 +597,9 @@ their key in ``signoff/pending``.
      - Print lx's excursions and each switch's largest drain-source and gate-source voltage
        against the kit's ratings, and bring the overshoot down with the turn-on clamp's margin.
      - Open (``device_stress``).
+   * - 65
+     - Records narrower than the circuit: the short-pulse overlap also occurs at ff_hot in both
+       modes, no document named the ``vref_ss`` ramp, and an 8 us ramp overstresses the switches.
+     - medium
+     - The datasheet and ``signoff/pending`` state each.
+     - Open (``driver_pulse_sweep``, ``device_stress``).
