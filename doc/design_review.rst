@@ -545,6 +545,7 @@ their key in ``signoff/pending``.
        took 67 minutes (522 run-minutes, 306 of them steady). The 30 minutes aimed at and CI's
        budget of 45 are not reached (``steady_run_time``). The fresh-clone ``.ci/run`` of fb6b94e,
        with the same benches, took 58 minutes (450 run-minutes, 260 of them steady, longest run 19
+       minutes); that of 33c19ad, with the same benches, took 68 (532 run-minutes, longest run 25
        minutes), and the README's CPU table comes from it. On a machine about 1.5 times slower a
        run, the fresh-clone ``.ci/run`` of 9311ecb failed after 116 minutes, because every steady
        run and two start-up runs passed signoff's 30-minute time-out a run.

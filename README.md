@@ -56,7 +56,7 @@ Every figure below is from the schematic (transistor level with estimated wire l
 
 Bold figures miss their limit; they are on the pending list (`bounce_plain_fall`), because about two fifths of the falling-edge current moves at segment 1's release (`falling_edge`).
 
-Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. The row of 30 mismatch samples comes from `make mismatch` in a fresh clone of f55e39d (the same steady bench), run outside the sign-off: all 31 runs (the typical run and 30 samples at tt and 3.0 V) reached their end in 81 minutes on 8 cores (589 run-minutes); the 60 outputs have a mean of 1.2002 V and a standard deviation of 3.7 mV, and the worst samples are sample 10 (1.2093 V at 5 mA) and sample 26 (1.1916 V at 50 mA). Their drift reached 2.78 mV/us (sample 10 at 50 mA), and 12 of the 30 5 mA readings and 8 of the 30 50 mA readings are at or below 0.5 mV/us. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list. A fresh-clone `.ci/run` of 67407c8, which holds those changes, exited 0 in 63 minutes with the same verdicts and the same value for every row (484.9 run-minutes in all, 278.8 of them steady). Fresh-clone `.ci/run`s of c4d8abb and of fb6b94e (the same benches and cells; empty HOME, 8 cores) exited 0 in 61 and 58 minutes on 2026-12-25 with the same verdicts and the same value for every row; the CPU minutes of the second are in the table below. On a machine about 1.5 times slower a run, a fresh-clone `.ci/run` of 9311ecb (the same benches) failed after 116 minutes on 2026-12-24, because every steady run and two start-up runs passed signoff's 30-minute time-out (`steady_run_time` in `signoff/pending`, `doc/notes/steady-bench-cost.md`).
+Run: the sign-off through `.ci/run` in a fresh clone of commit 4d124a2 on 2026-12-24 (empty HOME, 8 cores), which ended SIGNOFF OPEN for `signoff/kolpa.toml` (23 of 35 rows met, the planted fault caught) and for `signoff/power.toml`, and exited 0 in 67 minutes. Every run of it reached its end. The no-load bounce row, which no row of the specification reads, comes from `make bounce-noload` in that clone afterwards. The row of 30 mismatch samples comes from `make mismatch` in a fresh clone of f55e39d (the same steady bench), run outside the sign-off: all 31 runs (the typical run and 30 samples at tt and 3.0 V) reached their end in 81 minutes on 8 cores (589 run-minutes); the 60 outputs have a mean of 1.2002 V and a standard deviation of 3.7 mV, and the worst samples are sample 10 (1.2093 V at 5 mA) and sample 26 (1.1916 V at 50 mA). Their drift reached 2.78 mV/us (sample 10 at 50 mA), and 12 of the 30 5 mA readings and 8 of the 30 50 mA readings are at or below 0.5 mV/us. In the same run the drift beside the mismatch samples' outputs reached 1.89 mV/us (`steady_equilibrium` in `signoff/pending`). After that run only documents changed: the README, the plots, the notes, the design review and the reasons in the pending list. A fresh-clone `.ci/run` of 67407c8, which holds those changes, exited 0 in 63 minutes with the same verdicts and the same value for every row (484.9 run-minutes in all, 278.8 of them steady). Fresh-clone `.ci/run`s of c4d8abb and of fb6b94e (the same benches and cells; empty HOME, 8 cores) exited 0 in 61 and 58 minutes on 2026-12-25 with the same verdicts and the same value for every row. A fresh-clone `.ci/run` of 33c19ad, whose changes after fb6b94e are documents alone, exited 0 in 68 minutes on 2026-12-25 with the same verdicts and the value of every row as in the table above; its CPU minutes are in the table below. On a machine about 1.5 times slower a run, a fresh-clone `.ci/run` of 9311ecb (the same benches) failed after 116 minutes on 2026-12-24, because every steady run and two start-up runs passed signoff's 30-minute time-out (`steady_run_time` in `signoff/pending`, `doc/notes/steady-bench-cost.md`).
 
 The bounce bench reads the die ground in the fourth PWM period, after a search of the pulse width that holds the mean inductor current within 1.5 mA of the load (`doc/notes/bounce-bench-inductor-drift.md`). `doc/notes/bounce-five-steps.md` gives the clamp rework, the attempts and the clamp currents, and `doc/bounce_edges.png` shows lx and the five segment currents at both edges (decks of that CI run). The clamp currents do not yet meet the architecture's window at every corner (`clamp_window` in `signoff/pending`). At tt and ss_cold the turn-on clamp carries slightly less than the rising-edge current, so lx still rises at the first release there.
 
@@ -90,32 +90,32 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 ## CPU time of the sign-off
 
-The fresh-clone `.ci/run` of commit fb6b94e (empty HOME, 8 cores, 2026-12-25, in `../clean` beside `../shared`) exited 0 in 58 minutes of wall time, with SIGNOFF OPEN for both configurations: 56 minutes (3,335 s) for the spec check of `signoff/kolpa.toml`, with `signoff/power.toml` beside it. Each run below is one single-threaded process, and its minutes run from the command file that signoff writes first to the last file that the run writes, so they are its CPU time stretched by the 8 to 10 runs that shared the 8 cores (`python3 flow/cpu_table.py build/signoff/kolpa build/signoff/power` in that clone).
+The fresh-clone `.ci/run` of commit 33c19ad (empty HOME, 8 cores, 2026-12-25, in `../clean` beside `../shared`) exited 0 in 68 minutes of wall time, with SIGNOFF OPEN for both configurations: 65 minutes (3,898 s) for the spec check of `signoff/kolpa.toml`, with `signoff/power.toml` beside it. Each run below is one single-threaded process, and its minutes run from the command file that signoff writes first to the last file that the run writes, so they are its CPU time stretched by the 8 to 10 runs that shared the 8 cores (`python3 flow/cpu_table.py build/signoff/kolpa build/signoff/power` in that clone).
 
 | Configuration | Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|---|
-| kolpa | bounce | 8 | 36.9 | 4.9 |
+| kolpa | bounce | 8 | 38.6 | 5.2 |
 | kolpa | clamp_reference_loop | 3 | 0.3 | 0.1 |
-| kolpa | clamp_reference_startup | 3 | 6.7 | 2.3 |
-| kolpa | driver | 3 | 7.6 | 2.6 |
-| kolpa | ea_loop | 3 | 0.1 | 0.0 |
-| kolpa | efficiency | 3 | 38.8 | 13.5 |
-| kolpa | fault driver | 3 | 7.0 | 2.4 |
-| kolpa | idle | 1 | 5.6 | 5.6 |
+| kolpa | clamp_reference_startup | 3 | 8.1 | 2.9 |
+| kolpa | driver | 3 | 8.5 | 2.9 |
+| kolpa | ea_loop | 3 | 0.0 | 0.0 |
+| kolpa | efficiency | 3 | 40.4 | 13.7 |
+| kolpa | fault driver | 3 | 8.1 | 2.8 |
+| kolpa | idle | 1 | 5.5 | 5.5 |
 | kolpa | iref_loop | 3 | 0.0 | 0.0 |
-| kolpa | plain | 3 | 8.6 | 2.9 |
-| kolpa | sequencing | 3 | 13.0 | 4.5 |
-| kolpa | sequencing_reference | 3 | 11.4 | 3.9 |
-| kolpa | startup | 3 | 38.0 | 13.8 |
-| kolpa | steady | 16 | 259.8 | 19.4 |
-| power | power_driver | 3 | 15.6 | 5.5 |
-| all | | | 449.5 | |
+| kolpa | plain | 3 | 10.4 | 3.7 |
+| kolpa | sequencing | 3 | 12.8 | 4.3 |
+| kolpa | sequencing_reference | 3 | 13.3 | 4.5 |
+| kolpa | startup | 3 | 35.6 | 13.6 |
+| kolpa | steady | 16 | 331.5 | 24.9 |
+| power | power_driver | 3 | 18.5 | 6.5 |
+| all | | | 531.7 | |
 
-The benches are those of the CI run of 4d124a2 (522.3 minutes, 67 minutes of wall time), whose steady runs, each stepped at 0.15 ns, cut the steady bench from the 404.9 minutes of the CI run of 9361aff; the 73 minutes fewer here come from the machine and its sharing, not from a change (the fresh-clone `.ci/run` of c4d8abb, with the same benches, took 61 minutes and 478.4 run-minutes on the same machine the same day). The 30 minutes that the sign-off aims at, and CI's budget of 45, are not reached (`steady_run_time` in `signoff/pending`, with the three attempts in `doc/notes/steady-bench-cost.md`): 450 run-minutes come to about 56 minutes on 8 cores, and the same work on 2 cores would take nearly four hours. The longest steady run took 19 to 22 minutes of the 30 that signoff allows a run, so a machine about 1.5 times slower a run fails the sign-off by time-out, as the fresh-clone `.ci/run` of 9311ecb did on 2026-12-24 (116 minutes, exit 2; `doc/notes/steady-bench-cost.md`).
+The benches are those of the CI run of 4d124a2 (522.3 minutes, 67 minutes of wall time), whose steady runs, each stepped at 0.15 ns, cut the steady bench from the 404.9 minutes of the CI run of 9361aff; the spread between this run's 531.7 minutes and the 449.5 of the fresh-clone `.ci/run` of fb6b94e (58 minutes), and the 478.4 of c4d8abb (61 minutes), all with the same benches and the same figures on 2026-12-25, comes from the machine and its sharing, not from a change of the benches. The 30 minutes that the sign-off aims at, and CI's budget of 45, are not reached (`steady_run_time` in `signoff/pending`, with the three attempts in `doc/notes/steady-bench-cost.md`): 450 to 530 run-minutes come to about 56 to 66 minutes on 8 cores, and the same work on 2 cores would take four hours or more. The longest steady run took 19 to 25 minutes of the 30 that signoff allows a run, so a machine about 1.5 times slower a run fails the sign-off by time-out, as the fresh-clone `.ci/run` of 9311ecb did on 2026-12-24 (116 minutes, exit 2; `doc/notes/steady-bench-cost.md`).
 
 Parts still to come, and what they will add (estimates, not runs):
 
-- The drawn power cell in the converter benches: the driver bench takes 2.6 minutes on the schematic and the power cell's bench, with the same 290 ns and the same measures, 5.5 on the merged extraction (longest runs in the table above), so the steady, efficiency, bounce, plain and start-up benches that carry it would take up to about twice their present minutes.
+- The drawn power cell in the converter benches: the driver bench takes 2.9 minutes on the schematic and the power cell's bench, with the same 290 ns and the same measures, 6.5 on the merged extraction (longest runs in the table above), so the steady, efficiency, bounce, plain and start-up benches that carry it would take up to about twice their present minutes.
 - The real-number model and its command bench: seconds of logic simulation a corner; the agreement bench adds transistor runs of the converter at the typical corner, of the order of a steady run each.
 - One full calibration on transistors: about 75 us of the sawtooth in ngspice with the controller co-simulated, of the order of the start-up run (15 minutes).
 - The controller's flow script at the slow and fast corners: minutes of OpenROAD on a small block.
