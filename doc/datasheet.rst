@@ -82,6 +82,5 @@ Not yet characterised
 ---------------------
 
 The real-number model, its loop crossover and phase margin, the start-up after calibration and the
-controller are not built yet, and no start-up from zero with the 20 us ramp has been run on transistors.
-The drawn power cell does not yet meet the dead-time rows on its extraction, so no figure here comes
-from it. Each open item is listed in ``signoff/pending``.
+controller are not built yet. The drawn power cell does not yet meet the dead-time rows on its
+extraction, so no figure here comes from it. Each open item is listed in ``signoff/pending``.
